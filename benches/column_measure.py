@@ -1,0 +1,177 @@
+"""Trip-point, step, code and power arithmetic on the column benches' waveforms."""
+
+import math
+from pathlib import Path
+
+import numpy as np
+
+SETTLE_GUARD = 5e-9  # sample a settled level this long before the edge that ends it
+CODE_SAMPLE_DELAY = 60e-9  # d is read this long after the signal count ends
+ARM_STEP_V = 0.064
+
+
+class MeasureError(RuntimeError):
+    pass
+
+
+# WAVEFORM FILES
+
+def read_waves(path, required=(), scale="time"):
+    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"no waveform file {path}")
+    lines = path.read_text().splitlines()
+    if len(lines) < 3:
+        raise MeasureError(f"{path} holds no waveform")
+    names = lines[0].split()
+    if not names or names[0] != scale:
+        raise MeasureError(f"{path} has no header line starting with {scale}")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(names):
+            raise MeasureError(f"{path}:{number}: {len(fields)} fields for {len(names)} names")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError as error:
+            raise MeasureError(f"{path}:{number}: {error}") from None
+    data = np.array(rows)
+    if not np.all(np.isfinite(data[:, [names.index(name) for name in (scale, *required) if name in names]])):
+        raise MeasureError(f"{path} holds a value that is not finite")
+    waves = {name: data[:, index] for index, name in enumerate(names)}
+    missing = [name for name in required if name not in waves]
+    if missing:
+        raise MeasureError(f"{path} lacks {', '.join(missing)}")
+    if np.any(np.diff(waves[scale]) < 0):
+        raise MeasureError(f"{path}: {scale} runs backwards")
+    return waves
+
+
+# PRIMITIVES
+
+def crossing(time, value, level, edge, after=0.0, before=math.inf):
+    """First time after `after` at which value crosses level on a rising or falling edge."""
+    if edge not in ("rise", "fall"):
+        raise ValueError(f"edge must be rise or fall, not {edge}")
+    above = value > level
+    if edge == "rise":
+        hits = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        hits = np.nonzero(above[:-1] & ~above[1:])[0]
+    for index in hits:
+        t0, t1 = time[index], time[index + 1]
+        v0, v1 = value[index], value[index + 1]
+        when = t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+        if when > after:
+            if when >= before:
+                break
+            return float(when)
+    raise MeasureError(f"no {edge} through {level:g} between {after:g} s and {before:g} s")
+
+
+def value_at(time, value, when):
+    if not time[0] <= when <= time[-1]:
+        raise MeasureError(f"{when:g} s lies outside the run ({time[0]:g} to {time[-1]:g} s)")
+    return float(np.interp(when, time, value))
+
+
+def average(time, value, start, stop):
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"window {start:g} to {stop:g} s lies outside the run")
+    inside = (time > start) & (time < stop)
+    points_t = np.concatenate(([start], time[inside], [stop]))
+    points_v = np.interp(points_t, time, value)
+    return float(np.trapezoid(points_v, points_t) / (stop - start))
+
+
+def code_from_levels(levels, vdd):
+    """Code from the output bits' levels, most significant first; an undecided bit fails."""
+    code = 0
+    for level in levels:
+        if 0.1 * vdd < level < 0.9 * vdd:
+            raise MeasureError(f"output bit at {level:.3f} V is neither 0 nor 1")
+        code = 2 * code + (1 if level >= 0.9 * vdd else 0)
+    return code
+
+
+# ROW READS
+
+BITS = [f"v(d{bit})" for bit in range(9, -1, -1)]
+
+
+def row_times(waves, vdd, after=0.0, through="end"):
+    """Edges of the first row read that begins after `after`.
+
+    A run that stops early is read up to `through`: "signal_count" for a run that ends
+    after the hold step, "signal_trip" for one that ends after the signal trip.
+    """
+    time, half = waves["time"], vdd / 2
+    ramp_run, out = waves["v(ramp_run)"], waves["v(out)"]
+    times = {"select": crossing(time, waves["v(sel)"], half, "rise", after)}
+    times["autozero_end"] = crossing(time, waves["v(az)"], half, "fall", times["select"])
+    times["reset_count"] = crossing(time, ramp_run, half, "rise", times["autozero_end"])
+    times["hold"] = crossing(time, ramp_run, half, "fall", times["reset_count"])
+    times["reset_trip"] = crossing(time, out, half, "fall", times["reset_count"], times["hold"])
+    times["signal_count"] = crossing(time, ramp_run, half, "rise", times["hold"])
+    if through == "signal_count":
+        return times
+    if through == "signal_trip":
+        times["signal_trip"] = crossing(time, out, half, "fall", times["signal_count"])
+        return times
+    if through != "end":
+        raise ValueError(f"unknown row edge {through}")
+    times["end"] = crossing(time, ramp_run, half, "fall", times["signal_count"])
+    times["signal_trip"] = crossing(time, out, half, "fall", times["signal_count"], times["end"])
+    return times
+
+
+def column_step_mv(waves, times):
+    """Settled column-line step: the level at the end of autozero less the level at the end of hold."""
+    time, col = waves["time"], waves["v(col)"]
+    before = value_at(time, col, times["autozero_end"] - SETTLE_GUARD)
+    after = value_at(time, col, times["signal_count"] - SETTLE_GUARD)
+    return 1e3 * (before - after)
+
+
+def droop_mv(waves, times):
+    """Column drift inside the two counted windows, as it adds to the code (mV)."""
+    time, col = waves["time"], waves["v(col)"]
+    reset_window = (value_at(time, col, times["autozero_end"] - SETTLE_GUARD)
+                    - value_at(time, col, times["reset_trip"]))
+    signal_window = (value_at(time, col, times["signal_count"] - SETTLE_GUARD)
+                     - value_at(time, col, times["signal_trip"]))
+    return 1e3 * (signal_window - reset_window)
+
+
+def row_code(waves, times, vdd):
+    time = waves["time"]
+    when = times["end"] + CODE_SAMPLE_DELAY
+    return code_from_levels([value_at(time, waves[name], when) for name in BITS], vdd)
+
+
+def offsets_mv(waves, times):
+    """Offset after dual CDS and raw comparator offset, both referred to the column (mV).
+
+    The ramp's rise to each trip is taken at the comparator's ramp input; the column's own
+    change between the trips is pixel feedthrough and is taken out.
+    """
+    time, ramp, col = waves["time"], waves["v(ramp)"], waves["v(col)"]
+    reset_rise = value_at(time, ramp, times["reset_trip"]) - value_at(time, ramp, times["reset_count"])
+    signal_rise = value_at(time, ramp, times["signal_trip"]) - value_at(time, ramp, times["signal_count"])
+    column_change = value_at(time, col, times["reset_trip"]) - value_at(time, col, times["signal_trip"])
+    return 1e3 * (signal_rise - reset_rise - column_change), 1e3 * (reset_rise - ARM_STEP_V)
+
+
+def supply_power_uw(waves, vdd, vdd5, start, stop):
+    """Mean power drawn from vdd and vdd5 (source currents are negative in ngspice)."""
+    time = waves["time"]
+    current_vdd = average(time, waves["i(vvdd)"], start, stop)
+    current_vdd5 = average(time, waves["i(vvdd5)"], start, stop)
+    return -1e6 * (vdd * current_vdd + vdd5 * current_vdd5)
+
+
+def supply_current_na(waves, start, stop):
+    time = waves["time"]
+    total = waves["i(vvdd)"] + waves["i(vvdd5)"]
+    return -1e9 * average(time, total, start, stop)

@@ -1,0 +1,36 @@
+"""Whole-column conversion of a 400 mV column step: code, step, droop and active power."""
+
+from column_measure import droop_mv, row_code, supply_power_uw
+from column_run import Corner, logic_source, main, report, set_step
+
+CYCLE = 20e-9
+START = 3.2e-6
+LIGHT = 2.9e-6
+STIMULUS = "\n".join([
+    logic_source("rst_n", [(100e-9, 1)]),
+    logic_source("sleep", []),
+    logic_source("shutter", [(2.3e-6, 1), (2.34e-6, 0)]),
+    logic_source("start", [(START, 1), (START + 2 * CYCLE, 0)]),
+])
+HOLD_END = START + (25 + 25 + 10 + 64 + 50) * CYCLE
+READ_END = HOLD_END + 288 * CYCLE
+
+
+def conversion():
+    corner = Corner()
+    waves, times, charge, tried = set_step(
+        corner, "conversion", STIMULUS, LIGHT,
+        partial_stop=HOLD_END + 100e-9, full_stop=READ_END + 300e-9,
+        first_fc=16.0, row_after=START)
+    report({
+        "code": row_code(waves, times, corner.vdd),
+        "step_mv": tried[-1][1],
+        "droop_mv": droop_mv(waves, times),
+        "power_uw": supply_power_uw(waves, corner.vdd, corner.vdd5, times["select"], times["end"]),
+        "charge_fc": charge,
+        "search_runs": len(tried),
+    })
+
+
+if __name__ == "__main__":
+    main(conversion)

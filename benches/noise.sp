@@ -1,0 +1,47 @@
+Input-referred noise of the column at its trip point (.noise estimate)
+.include spice/comparator.spice
+.include spice/column.spice
+.param charge_fc=10 t_light=0.6u
+.include benches/column_supplies.spice
+.options sparse
+
+* CONTROLS
+* At time zero the column sits as in a count: selected, autozero open, the floating diffusion
+* held at its reset level so that .noise has a defined operating point. The transient that
+* follows clears the photodiode, lights it with charge_fc and transfers the charge, which
+* gives the photodiode capacitance and the pixel gain for the kT/C terms.
+vpd pd_source 0 0
+vaz az_source 0 0
+vrst rst_source 0 pwl(0 {vdd} 0.5u {vdd} 0.5005u 0)
+vtx tx_source 0 pwl(0 0 0.1u 0 0.1005u {vdd} 0.4u {vdd} 0.4005u 0 1.0u 0 1.0005u {vdd} 1.5u {vdd} 1.5005u 0)
+vsel sel_source 0 {vdd}
+rpd pd_source pd 1k
+raz az_source az 1k
+rrst rst_source rst 1k
+rtx tx_source tx 1k
+rsel sel_source sel 1k
+ccomp comp 0 5f
+
+* RAMP AT ITS IDLE LEVEL
+vramp_source ramp_source 0 dc 0.3 ac 1
+rramp ramp_source ramp 1k
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+noise v(xcolumn.xcomparator.first) vramp_source dec 50 100 10g 1
+setplot noise1
+wrdata noise_density.txt all
+op
+let ron_select = 1/@m.xcolumn.xpixel.xselect.msky130_fd_pr__pfet_g5v0d10v5[gds]
+print ron_select > pixel_ron.txt
+tran 1n 2u
+meas tran pd_dark find v(photodiode) at=0.55u
+meas tran pd_lit find v(photodiode) at=0.95u
+meas tran col_dark find v(col) at=0.95u
+meas tran col_signal find v(col) at=1.95u
+let light_charge = 10e-15
+print light_charge pd_dark pd_lit col_dark col_signal > pixel_levels.txt
+.endc
+.end

@@ -1,0 +1,106 @@
+Design review
+=============
+
+The plan of the column was reviewed before design by reviewers who had no part in it, working
+concrete cases by hand against the kit's model cards. Each finding below was fixed in the plan
+before any circuit was drawn, and none eased a limit of the specification. A second reading of
+the plan and the specification added case 12. The last column names the bench or test that shows
+each case now. Rows that name the logic bench are covered by the conversion at tt until that
+bench exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The pixel's rst, tx and sel come from 1.8 V logic into a pixel on vdd5 only. Driven
+       directly, rst leaves the floating diffusion near 0.7 V, under the follower's threshold;
+       buffered on vdd5, a 1.8 V high leaves the pfet on and each buffer draws 20 to 50 uA.
+     - high
+     - A row_driver leaf with three level shifters (cross-coupled pfet_g5v0d10v5 loads,
+       nfet_g5v0d10v5 pull-downs) with no static current, counted in both power figures.
+     - conversion (code400_typical, active_power), powerdown
+   * - 2
+     - The column cannot swing 1 V at ss_cold with a soft nfet reset and a select device in the
+       follower's source: the column reset sits near 1.1 V and the top of the column is clipped.
+     - high
+     - Hard pfet_g5v0d10v5 reset to vdd5, follower source on col, pfet select in the follower's
+       drain, threshold-limited transfer; column reset near 3.0 V at ss_cold.
+     - code400 at ss_cold; the 1 V step at ss_cold of the crossings run (later)
+   * - 3
+     - The photodiode is never cleared, so the first transfer moves the column with no charge
+       and a quarter of each signal stays for the next row.
+     - high
+     - The photodiode is cleared by a shutter operation that asserts rst and tx together (case 12
+       moved this out of the read). Light is collected after it.
+     - wake (a 400 mV row, then a dark row read with no shutter, lag_lsb), conversion
+   * - 4
+     - Floating-diffusion leakage at ff_hot droops a 15 fF node by 2.4 mV over the 5.3 us
+       between the trips.
+     - high
+     - Floating diffusion of 30 fF or more, mostly MIM, with minimum n+ area; the droop is
+       printed.
+     - conversion (droop_mv), code400 at ff_hot
+   * - 5
+     - An nfet autozero switch is nearly off at the ss_cold autozero level, which costs phase
+       margin, and an unmatched pfet half leaks tens of pA onto sum alone at ff_hot.
+     - high
+     - Complementary lvt T-switches of 50 kohm or less, middle node tied to the mirror node while
+       az is low, the same T-switch on hold; weak-inversion tail.
+     - stability (autozero_stability) at every corner, code400 at ff_hot
+   * - 6
+     - The double-data-rate counter loses parity at the change of direction, so one conversion
+       in four reads 2 LSB high.
+     - high
+     - The first edge of the up count follows the LSB held after the down count (Um et al.,
+       "Design and Evaluation of a CMOS Image Sensor with Dual-CDS and Column-parallel SS-ADCs",
+       Fig. 7).
+     - logic bench (later); conversion at tt
+   * - 7
+     - A column that never trips counts to +1088, which 11 bits hold as -960, so the clip reads
+       a saturated pixel as black.
+     - high
+     - The up count saturates at +1023.
+     - logic bench (later); conversion at tt
+   * - 8
+     - The comparator output reaches the counter's flops asynchronously, so an edge inside a
+       setup-hold window splits the bits at a carry.
+     - medium
+     - comp is registered on each clock edge before it stops the count, with the same latency
+       in both counts.
+     - logic bench (later); conversion at tt
+   * - 9
+     - In power-down with the tail cut, sum left above hold pulls the first-stage output low and
+       the second stage keeps its held 1.5 uA, 7.5 times the limit.
+     - high
+     - pd pulls the first-stage output to vdd, the held gate to vss and the output to a rail;
+       the powerdown bench enters power-down from the end of a conversion.
+     - powerdown (powerdown_current)
+   * - 10
+     - With the bench reference following pd, a swapped pd polarity in the bias generator passes
+       only leakage and cannot fail its row.
+     - medium
+     - The reference is a bench PMOS mirror that keeps sourcing in power-down; the bias
+       generator opens ibias itself, and the planted fault swaps that cut.
+     - the fault's own run (spec:powerdown_current)
+   * - 11
+     - A fully-on g5v0d10v5 device in the column path gets negative thermal noise from the kit,
+       so .noise reads low or nan; the photodiode's reset and transfer kT/C were missing.
+     - medium
+     - The noise post script replaces such a device's term by 4kT times its on-resistance,
+       fails on any other negative or nan term, and adds the kT/C that CDS leaves.
+     - noise; tests/test_noise_post.py (a negative term must fail)
+   * - 12
+     - Every row read cleared the photodiode in its reset step (tx with rst until cycle 20), so
+       only the light of the 0.5 us before the hold transfer was converted and exposure could not
+       be set. The benches hid it by injecting their charge after that reset.
+     - high
+     - tx stays low in the read until the hold transfer; a separate shutter operation (rst and tx
+       together, tx falling first) starts the exposure. The benches light the photodiode after
+       the shutter and before the read starts.
+     - conversion and wake (charge injected before the read), rtl/sequencer.sv

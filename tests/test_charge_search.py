@@ -1,0 +1,42 @@
+import pytest
+
+from column_measure import MeasureError
+from column_run import logic_source, search_charge
+
+
+def test_search_reaches_the_step_on_a_curved_pixel():
+    def step_of(charge):  # 24 mV/fC with a little compression
+        return 24.0 * charge - 0.05 * charge ** 2
+
+    charge, step, tried = search_charge(step_of, first_fc=10.0)
+    assert step == pytest.approx(400.0, abs=0.1)
+    assert step_of(charge) == pytest.approx(400.0, abs=0.1)
+    assert len(tried) <= 4
+
+
+def test_search_from_above_and_below():
+    def step_of(charge):
+        return 30.0 * charge
+
+    for first in (5.0, 40.0):
+        charge, _, _ = search_charge(step_of, first_fc=first)
+        assert charge == pytest.approx(400.0 / 30.0, rel=1e-4)
+
+
+def test_search_fails_without_a_step():
+    with pytest.raises(MeasureError):
+        search_charge(lambda charge: 0.0, first_fc=10.0)
+    with pytest.raises(MeasureError):
+        search_charge(lambda charge: -5.0 * charge, first_fc=10.0)
+
+
+def test_search_fails_when_the_step_stops_moving():
+    with pytest.raises(MeasureError):
+        search_charge(lambda charge: min(30.0 * charge, 350.0), first_fc=10.0)
+
+
+def test_logic_source_edges():
+    text = logic_source("start", [(1e-6, 1), (1.04e-6, 0)])
+    assert text == ("vstart start 0 pwl(0 0 1.0000e-06 0 1.0005e-06 {vdd} "
+                    "1.0400e-06 {vdd} 1.0405e-06 0)")
+    assert logic_source("sleep", []) == "vsleep sleep 0 pwl(0 0)"
