@@ -1,0 +1,58 @@
+# Column ADC channel with dual CDS on SKY130
+
+A hard macro on SKY130 that converts one pixel column of an automotive camera sensor to a 10-bit
+code. A 4T pixel drives the column line, and a single-slope ADC with dual correlated double
+sampling converts it: the pixel's reset level is removed on coupling capacitors (analog CDS), and
+the comparator's own offset and delay by counting down on the reset level and up on the signal
+(digital CDS). One code is 1 mV of column-line step on a 1 V full scale. The pixel and the column
+sink run from vdd5 (4.5 to 5.5 V) on g5v0d10v5 devices, the comparator and logic from vdd
+(1.62 to 1.98 V), from -40 to 125 C. Between frames the column powers down.
+
+```
+ rst tx sel     +------------+    +---------+  col   Cpix          +-------------+   +--------------+
+ (1.8 V) ------>| row_driver |--->|  pixel  |---+----||----+- sum ->| first_stage |-->| second_stage |--> out
+                | 1.8 V->5 V |    | 4T, 5 V |   |          |        |  inm    inp |   | self-biased  |     |
+                +------------+    +---------+   |  ramp --||        +-------------+   +--------------+     v
+                                       ^        |      Cramp              ^                          +---------+
+                          photodiode --+        |              hold ------+--||-- vssa               | counter |--> d[9:0]
+                          (bench)      +---------------+                     Chold                   +---------+
+                                       | column_source |                                                  ^
+                                       | 4 uA cascoded |                                     +-----------+|
+                                       +---------------+                                     | sequencer |+--> pd az rst tx sel
+  1 uA reference --> [bias_generator] --> sink and first-stage tail biases                   +-----------+     ramp_arm ramp_run
+```
+
+The column line and the ramp couple through two matched 100 fF MIM capacitors onto the summing
+node, and a 200 fF MIM capacitor holds the other input at its autozero level, so the comparator
+always trips at that one operating point whatever the signal.
+
+## Results
+
+RESULTS_TABLE
+
+## Use
+
+The project needs the machine's tools on the PATH: `ngspice`, `xschem`, `iverilog`, Python 3
+with NumPy and pytest, the SKY130 PDK under `$PDK_ROOT` (default `/opt/pdk`), and `signoff`, the
+sign-off command that judges the benches against the specification's limits. Only a run whose
+last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that all that failed is listed in
+`signoff/pending`.
+
+| Command | What it does |
+|---|---|
+| `make convert` | builds the leaf netlists and the logic, and runs the typical conversion, printing its code |
+| `make test` | builds everything, runs pytest and `signoff run` on each configuration, and prints `signoff/pending` |
+
+`.ci/run` installs what the tests use and calls `make test`.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `xschem/` | analog leaf cells: row_driver, pixel, column_source, first_stage, second_stage, bias_generator |
+| `spice/` | the SPICE levels above them: comparator and column |
+| `rtl/` | counter, sequencer, their top, and the d_cosim wrapper, in SystemVerilog |
+| `benches/` | ngspice benches, their post scripts and the measurement code |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `tests/` | pytest cases of the measurement code, and planted faults |
+| `doc/` | design review and design failures |
