@@ -1,0 +1,45 @@
+.subckt comparator col ramp out az pd vtail vtailc vdd vss vssa
+
+* COUPLING AND HOLD CAPACITORS
+* One unit size (100 fF) everywhere, top plates (c0) on sum and hold.
+xcpix sum col sky130_fd_pr__cap_mim_m3_1 W=7.07 L=7.07 MF=1
+xcramp sum ramp sky130_fd_pr__cap_mim_m3_1 W=7.07 L=7.07 MF=1
+xchold_a hold vssa sky130_fd_pr__cap_mim_m3_1 W=7.07 L=7.07 MF=1
+xchold_b hold vssa sky130_fd_pr__cap_mim_m3_1 W=7.07 L=7.07 MF=1
+
+* STAGES
+xfirst sum sum hold first vtail vtailc az_buffered az_bar pd_buffered vdd vssa first_stage
+xsecond first out az_buffered az_bar pd_buffered vdd vss second_stage
+
+* CONTROL BUFFERS
+xcontrols az pd az_buffered az_bar pd_buffered vdd vss comparator_controls
+
+* ESTIMATED WIRE LOADS
+cw_sum sum vss 3f
+cw_hold hold vssa 3f
+cw_first first vss 3f
+cw_out out vss 5f
+cw_az az_buffered vss 4f
+cw_az_bar az_bar vss 4f
+
+.ends comparator
+
+* The stability bench reuses these buffers around its own copy of the loop.
+.subckt comparator_controls az pd az_buffered az_bar pd_buffered vdd vss
+xaz_p az_bar az vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
+xaz_n az_bar az vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.5 nf=1
++ ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 mult=1 m=1
+xazb_p az_buffered az_bar vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
+xazb_n az_buffered az_bar vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.5 nf=1
++ ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 mult=1 m=1
+xpd_p pd_bar pd vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=0.5 nf=1
++ ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 mult=1 m=1
+xpd_n pd_bar pd vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.5 nf=1
++ ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 mult=1 m=1
+xpdb_p pd_buffered pd_bar vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=0.5 nf=1
++ ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 mult=1 m=1
+xpdb_n pd_buffered pd_bar vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.5 nf=1
++ ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 mult=1 m=1
+.ends comparator_controls
