@@ -16,7 +16,9 @@ xref_out ibias ref_gate vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=2 nf=1
 cw_ibias ibias 0 50f
 
 * PHOTODIODE AND LIGHT
-.param pd_area=PDAREA pd_perim=PDPERIM
+* A 12 um square n-well photodiode, about 40 fF: a 1 V column step at ss_cold moves it by
+* about 1.5 V, which stays above its transfer level.
+.param pd_area=144 pd_perim=48
 * Light is a current pulse that removes charge_fc of charge from the photodiode.
 xphotodiode vss photodiode sky130_fd_pr__photodiode area={pd_area} perim={pd_perim}
 iphoto photodiode 0 pwl(0 0 {t_light} 0 {t_light + 1n} {charge_fc*1e-15/200n}

@@ -34,7 +34,7 @@ noise v(xcolumn.xcomparator.first) vramp_source dec 50 100 10g 1
 setplot noise1
 wrdata noise_density.txt all
 op
-let ron_select = 1/@m.xcolumn.xpixel.xselect.msky130_fd_pr__pfet_g5v0d10v5[gds]
+let ron_select = 1/@m.xcolumn.xpixel.xmselect.msky130_fd_pr__pfet_g5v0d10v5[gds]
 print ron_select > pixel_ron.txt
 tran 1n 2u
 meas tran pd_dark find v(photodiode) at=0.55u

@@ -24,11 +24,11 @@ CDS_INTERVAL = (64 + 50) * CYCLE + (464 - 64) * CYCLE / 2
 
 # A fully-on g5v0d10v5 device gets negative thermal noise from the kit's model; its term is
 # replaced by 4kT times its measured on-resistance, taken at the column as a worst case.
-REPLACEABLE = {"select": "xcolumn.xpixel.xselect."}
+REPLACEABLE = {"select": "xcolumn.xpixel.xmselect."}
 
 # Held through both counts, so CDS removes it: the floating-diffusion reset device is on in the
 # .noise operating point only to define the floating diffusion's level.
-SAMPLED = {"floating-diffusion reset": "xcolumn.xpixel.xreset."}
+SAMPLED = {"floating-diffusion reset": "xcolumn.xpixel.xmreset."}
 
 
 def device_totals(names):

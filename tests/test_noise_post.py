@@ -66,7 +66,7 @@ def test_nan_term_fails():
 
 
 def test_select_term_is_replaced_by_its_resistance():
-    data = spectra(**{"onoise.m.x1.m1": 2e-6, "onoise.m.xcolumn.xpixel.xselect.m1": -1e-7})
+    data = spectra(**{"onoise.m.x1.m1": 2e-6, "onoise.m.xcolumn.xpixel.xmselect.m1": -1e-7})
     total, parts, _ = comparator_noise(data, {"select": 5e3}, 27.0, INTERVAL)
     resistor = 4 * BOLTZMANN * 300.15 * 5e3
     assert sum(parts["replaced"].values()) == pytest.approx(2 * resistor * math.pi / 2 * 1e7, rel=0.02)
@@ -76,9 +76,9 @@ def test_select_term_is_replaced_by_its_resistance():
 
 
 def test_sampled_reset_device_is_left_out():
-    data = spectra(**{"onoise.m.x1.m1": 2e-6, "onoise.m.xcolumn.xpixel.xreset.m1": 5e-6})
+    data = spectra(**{"onoise.m.x1.m1": 2e-6, "onoise.m.xcolumn.xpixel.xmreset.m1": 5e-6})
     total, parts, _ = comparator_noise(data, {}, 27.0, INTERVAL)
-    assert list(parts["sampled"]) == ["onoise.m.xcolumn.xpixel.xreset.m1"]
+    assert list(parts["sampled"]) == ["onoise.m.xcolumn.xpixel.xmreset.m1"]
     assert total == pytest.approx(band_variance(2e-6 / GAIN), rel=0.02)
 
 
