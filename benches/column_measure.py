@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 SETTLE_GUARD = 5e-9  # sample a settled level this long before the edge that ends it
-CODE_SAMPLE_DELAY = 60e-9  # d is read this long after the signal count ends
+CODE_SAMPLE_DELAY = 100e-9  # d is read this long after the signal count ends, past its two-cycle latency
 ARM_STEP_V = 0.064
 
 

@@ -16,8 +16,8 @@ xref_out ibias ref_gate vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=2 nf=1
 cw_ibias ibias 0 50f
 
 * PHOTODIODE AND LIGHT
-* A 12 um square n-well photodiode, about 40 fF: a 1 V column step at ss_cold moves it by
-* about 1.5 V, which stays above its transfer level.
+* A 12 um square n-well photodiode, about 30 fF at its reset level: the 59 fC of a 1 V column
+* step moves it by about 2 V, and it stays reverse biased.
 .param pd_area=144 pd_perim=48
 * Light is a current pulse that removes charge_fc of charge from the photodiode.
 xphotodiode vss photodiode sky130_fd_pr__photodiode area={pd_area} perim={pd_perim}

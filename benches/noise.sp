@@ -35,7 +35,9 @@ setplot noise1
 wrdata noise_density.txt all
 op
 let ron_select = 1/@m.xcolumn.xpixel.xmselect.msky130_fd_pr__pfet_g5v0d10v5[gds]
-print ron_select > pixel_ron.txt
+let ron_transfer_pulldown = 1/@m.xcolumn.xrow.xmtransfer_down.msky130_fd_pr__nfet_g5v0d10v5[gds]
+let ron_select_pulldown = 1/@m.xcolumn.xrow.xmselect_down.msky130_fd_pr__nfet_g5v0d10v5[gds]
+print ron_select ron_transfer_pulldown ron_select_pulldown > pixel_ron.txt
 tran 1n 2u
 meas tran pd_dark find v(photodiode) at=0.55u
 meas tran pd_lit find v(photodiode) at=0.95u

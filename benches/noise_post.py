@@ -23,12 +23,18 @@ CYCLE = 20e-9
 CDS_INTERVAL = (64 + 50) * CYCLE + (464 - 64) * CYCLE / 2
 
 # A fully-on g5v0d10v5 device gets negative thermal noise from the kit's model; its term is
-# replaced by 4kT times its measured on-resistance, taken at the column as a worst case.
-REPLACEABLE = {"select": "xcolumn.xpixel.xmselect."}
+# replaced by 4kT times its measured on-resistance, taken at the column as a worst case. In a
+# count these are the pixel's select device and the row driver's pull-downs that hold the
+# transfer and select gates.
+REPLACEABLE = {"select": "xcolumn.xpixel.xmselect.",
+               "transfer_pulldown": "xcolumn.xrow.xmtransfer_down.",
+               "select_pulldown": "xcolumn.xrow.xmselect_down."}
 
-# Held through both counts, so CDS removes it: the floating-diffusion reset device is on in the
-# .noise operating point only to define the floating diffusion's level.
-SAMPLED = {"floating-diffusion reset": "xcolumn.xpixel.xmreset."}
+# Held through both counts, so CDS removes it: the floating-diffusion reset device, and the row
+# driver's pull-down that turns it on, are on in the .noise operating point only to define the
+# floating diffusion's level.
+SAMPLED = {"floating-diffusion reset": "xcolumn.xpixel.xmreset.",
+           "reset-gate pull-down": "xcolumn.xrow.xmreset_down."}
 
 
 def device_totals(names):

@@ -49,6 +49,8 @@ module column_logic #(
     .ready    (ready)
   );
 
+  logic [9:0] count;
+
   counter code (
     .clk     (clk),
     .comp    (comp),
@@ -56,7 +58,22 @@ module column_logic #(
     .ud      (ud),
     .hld     (hld),
     .en      (en),
-    .d       (d)
+    .d       (count)
   );
+
+  // OUTPUT REGISTER
+  // The counter is cleared two cycles after a row ends when start is held, so the code is
+  // copied on the first clock edge after ready rises and held until the next row ends: a
+  // row's code is read out while the next row converts.
+  logic ready_seen;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      ready_seen <= 1'b0;
+      d          <= '0;
+    end else begin
+      ready_seen <= ready;
+      if (ready && !ready_seen) d <= count;
+    end
 
 endmodule

@@ -64,14 +64,14 @@ C {devices/lab_pin.sym} 1220 30 0 1 {name=l29 lab=rst_hi}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l30 lab=rst_lo}
 C {devices/lab_pin.sym} 1220 -30 0 1 {name=l31 lab=vdd5}
 C {devices/lab_pin.sym} 1220 0 0 1 {name=l32 lab=vdd5}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 0 0 0 {name=M9 L=0.5 W=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 0 0 0 {name=Mreset_up L=0.5 W=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1620 30 0 1 {name=l33 lab=reset_gate}
 C {devices/lab_pin.sym} 1580 0 0 0 {name=l34 lab=rst_hi}
 C {devices/lab_pin.sym} 1620 -30 0 1 {name=l35 lab=vdd5}
 C {devices/lab_pin.sym} 1620 0 0 1 {name=l36 lab=vdd5}
 T {output driver for one gate line} 1690 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1600 200 0 0 {name=M10 L=1 W=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1600 200 0 0 {name=Mreset_down L=1 W=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1620 170 0 1 {name=l37 lab=reset_gate}
 C {devices/lab_pin.sym} 1580 200 0 0 {name=l38 lab=rst_hi}
@@ -125,13 +125,13 @@ C {devices/lab_pin.sym} 1220 1030 0 1 {name=l69 lab=tx_hi}
 C {devices/lab_pin.sym} 1180 1000 0 0 {name=l70 lab=tx_lo}
 C {devices/lab_pin.sym} 1220 970 0 1 {name=l71 lab=vdd5}
 C {devices/lab_pin.sym} 1220 1000 0 1 {name=l72 lab=vdd5}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 1000 0 0 {name=M19 L=0.5 W=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 1000 0 0 {name=Mtransfer_up L=0.5 W=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1620 1030 0 1 {name=l73 lab=transfer_gate}
 C {devices/lab_pin.sym} 1580 1000 0 0 {name=l74 lab=tx_lo}
 C {devices/lab_pin.sym} 1620 970 0 1 {name=l75 lab=vdd5}
 C {devices/lab_pin.sym} 1620 1000 0 1 {name=l76 lab=vdd5}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1600 1200 0 0 {name=M20 L=1 W=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1600 1200 0 0 {name=Mtransfer_down L=1 W=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1620 1170 0 1 {name=l77 lab=transfer_gate}
 C {devices/lab_pin.sym} 1580 1200 0 0 {name=l78 lab=tx_lo}
@@ -185,13 +185,13 @@ C {devices/lab_pin.sym} 1220 2030 0 1 {name=l109 lab=sel_hi}
 C {devices/lab_pin.sym} 1180 2000 0 0 {name=l110 lab=sel_lo}
 C {devices/lab_pin.sym} 1220 1970 0 1 {name=l111 lab=vdd5}
 C {devices/lab_pin.sym} 1220 2000 0 1 {name=l112 lab=vdd5}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 2000 0 0 {name=M29 L=0.5 W=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 2000 0 0 {name=Mselect_up L=0.5 W=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1620 2030 0 1 {name=l113 lab=select_gate}
 C {devices/lab_pin.sym} 1580 2000 0 0 {name=l114 lab=sel_hi}
 C {devices/lab_pin.sym} 1620 1970 0 1 {name=l115 lab=vdd5}
 C {devices/lab_pin.sym} 1620 2000 0 1 {name=l116 lab=vdd5}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1600 2200 0 0 {name=M30 L=1 W=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1600 2200 0 0 {name=Mselect_down L=1 W=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1620 2170 0 1 {name=l117 lab=select_gate}
 C {devices/lab_pin.sym} 1580 2200 0 0 {name=l118 lab=sel_hi}
