@@ -28,7 +28,26 @@ always trips at that one operating point whatever the signal.
 
 ## Results
 
-RESULTS_TABLE
+Figures from `signoff sim signoff/column.toml BENCH --corner CORNER`, one bench at one corner, run
+on 2026-12-22 on the schematic netlists (no layout is drawn yet). The whole `signoff run` is what
+CI judges; its spec/table.md replaces this table once a full run is recorded here. Rows not met
+are in `signoff/pending`.
+
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| code400_typical (conversion.code) | 397 to 403 LSB, tt | 400 | | | met |
+| code400 (conversion.code) | 397 to 403 LSB | 400 | 400 | 409 | missed at ff_hot, pending |
+| active_power (conversion.power_uw) | at most 70 uW | 39.9 | 33.6 | 49.0 | met |
+| column_offset (offset.offset_mv, sigma of 30) | at most 0.5 mV | 0.139 | | | met |
+| noise (noise.noise_lsb, .noise estimate) | at most 0.6 LSB | 0.497 | 0.408 | 0.662 | missed at ff_hot, pending |
+| wake (wake.wake_us) | at most 5 us | 2.02 | 2.02 | no figure | pending at ff_hot |
+| powerdown_current (powerdown.ipd_na) | at most 200 nA, ff_hot | 3.27 | | 32.1 | met |
+| autozero_stability (stability.phase_margin_deg) | at least 60 deg | 99.2 | 98.9 | 99.6 | met |
+| second_stage_startup (startup.settle_ns) | at most 1000 ns | 217 | 241 | 190 | met |
+| exposure_kept (own row, conversion.code) | 397 to 403 LSB, tt | 400 | | | met |
+
+The wake bench's dark row after a 400 mV row reads lag_lsb = 20 at tt; at ff_hot the kit's
+photodiode model leaks several nA at 125 C, so a dark row there is not dark.
 
 ## Use
 
