@@ -103,4 +103,5 @@ bench exists.
      - tx stays low in the read until the hold transfer; a separate shutter operation (rst and tx
        together, tx falling first) starts the exposure. The benches light the photodiode after
        the shutter and before the read starts.
-     - conversion and wake (charge injected before the read), rtl/sequencer.sv
+     - the project's own row exposure_kept (conversion at tt, light collected after the shutter
+       and before the read: 400 LSB), wake; rtl/sequencer.sv
