@@ -1,41 +1,8 @@
 Autozero loop of the comparator, broken at the first stage's feedback input by a Tian probe
 .include spice/comparator.spice
 
-* SUPPLIES AND REFERENCE
-* The 1 uA reference is the bench PMOS mirror of the column benches.
-vvdd vdd 0 {vdd}
-vvdd5 vdd5 0 {vdd5}
-vvss vss 0 0
-vvssa vssa 0 0
-iref ref_gate 0 1u
-xref_in ref_gate ref_gate vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=2 nf=1
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
-xref_out ibias ref_gate vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=2 nf=1
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
-cw_ibias ibias 0 50f
-
-* BIAS GENERATOR, LOADED AS IN THE COLUMN
-xbias ibias pd vbias vcasc vtail vtailc vdd vdd5 vss bias_generator
-cw_vbias vbias vss 30f
-cw_vcasc vcasc vss 30f
-cw_vtail vtail vss 30f
-cw_vtailc vtailc vss 30f
-
-* CONTROLS: AUTOZERO CLOSED, POWERED UP
-vaz az_source 0 {vdd}
-raz az_source az 1k
-vpd pd_source 0 0
-rpd pd_source pd 1k
+.include benches/comparator_supplies.spice
 xcontrols az pd az_buffered az_bar pd_buffered vdd vss comparator_controls
-
-* COLUMN LINE AND RAMP AT THEIR AUTOZERO LEVELS
-* The selected pixel's follower drives the line with about 10 kohm at 4 uA; the ramp
-* generator's output is 1 kohm, as in the conversion benches.
-vcol col_source 0 3.5
-rcol col_source col 10k
-ccolumn_line col 0 1.5p
-vramp ramp_source 0 0.3
-rramp ramp_source ramp 1k
 
 * THE COMPARATOR'S LOOP, AS IN THE COMPARATOR LEVEL, WITH fb APART FROM sum
 xcpix sum col sky130_fd_pr__cap_mim_m3_1 W=7.07 L=7.07 MF=1

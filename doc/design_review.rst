@@ -1,12 +1,12 @@
 Design review
 =============
 
-The plan of the column was reviewed before design by reviewers who had no part in it, working
-concrete cases by hand against the kit's model cards. Each finding below was fixed in the plan
-before any circuit was drawn, and none eased a limit of the specification. A second reading of
-the plan and the specification added case 12. The last column names the bench or test that shows
-each case now. Rows that name the logic bench are covered by the conversion at tt until that
-bench exists.
+The column's architecture was reviewed before design by reviewers who had no part in it, working
+concrete cases by hand against the kit's model cards. Each finding below was fixed in the
+architecture before any circuit was drawn, and none eased a limit of the specification. A second
+reading of the architecture and the specification added case 12. The last column names the bench
+or test that shows each case now. Rows that name the logic bench are covered by the conversion
+at tt until that bench exists.
 
 .. list-table::
    :header-rows: 1

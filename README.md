@@ -43,7 +43,7 @@ are in `signoff/pending`.
 | wake (wake.wake_us) | at most 5 us | 2.02 | 2.02 | no figure | pending at ff_hot |
 | powerdown_current (powerdown.ipd_na) | at most 200 nA, ff_hot | 3.27 | | 32.1 | met |
 | autozero_stability (stability.phase_margin_deg) | at least 60 deg | 99.2 | 98.9 | 99.6 | met |
-| second_stage_startup (startup.settle_ns) | at most 1000 ns | 217 | 241 | 190 | met |
+| second_stage_startup (startup.settle_ns) | at most 1000 ns | 236 | 261 | 212 | met |
 | exposure_kept (own row, conversion.code) | 397 to 403 LSB, tt | 400 | | | met |
 
 The wake bench's dark row after a 400 mV row reads lag_lsb = 20 at tt; at ff_hot the kit's
