@@ -2,21 +2,9 @@ Autozero loop of the comparator, broken at the first stage's feedback input by a
 .include spice/comparator.spice
 
 .include benches/comparator_supplies.spice
-xcontrols az pd az_buffered az_bar pd_buffered vdd vss comparator_controls
 
-* THE COMPARATOR'S LOOP, AS IN THE COMPARATOR LEVEL, WITH fb APART FROM sum
-xcpix sum col sky130_fd_pr__cap_mim_m3_1 W=7.07 L=7.07 MF=1
-xcramp sum ramp sky130_fd_pr__cap_mim_m3_1 W=7.07 L=7.07 MF=1
-xchold_a hold vssa sky130_fd_pr__cap_mim_m3_1 W=7.07 L=7.07 MF=1
-xchold_b hold vssa sky130_fd_pr__cap_mim_m3_1 W=7.07 L=7.07 MF=1
-xfirst sum fb hold first vtail vtailc az_buffered az_bar pd_buffered vdd vssa first_stage
-xsecond first out az_buffered az_bar pd_buffered vdd vss second_stage
-cw_sum sum vss 3f
-cw_hold hold vssa 3f
-cw_first first vss 3f
-cw_out out vss 5f
-cw_az az_buffered vss 4f
-cw_az_bar az_bar vss 4f
+* COMPARATOR WITH ITS LOOP OPEN AT fb
+xcomparator col ramp sum fb out az pd vtail vtailc vdd vss vssa comparator
 * the logic's comparator input
 ccomp out 0 5f
 

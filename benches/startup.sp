@@ -6,8 +6,8 @@ Start-up of the self-biased second stage in autozero, from an empty and from a f
 * TWO COMPARATORS ON ONE BIAS GENERATOR
 * One starts from an empty hold capacitor and held gate, the other from full ones; their
 * tails only add gate load to the bias lines, as neighbouring columns do.
-xempty col ramp out_empty az pd vtail vtailc vdd vss vssa comparator
-xfull col ramp out_full az pd vtail vtailc vdd vss vssa comparator
+xempty col ramp sum_empty sum_empty out_empty az pd vtail vtailc vdd vss vssa comparator
+xfull col ramp sum_full sum_full out_full az pd vtail vtailc vdd vss vssa comparator
 * the logic's comparator inputs
 ccomp_empty out_empty 0 5f
 ccomp_full out_full 0 5f

@@ -11,7 +11,7 @@ xsink col vbias vcasc vss column_source
 xbias ibias pd vbias vcasc vtail vtailc vdd vdd5 vss bias_generator
 
 * COMPARATOR
-xcomparator col ramp out az pd vtail vtailc vdd vss vssa comparator
+xcomparator col ramp sum sum out az pd vtail vtailc vdd vss vssa comparator
 
 * ESTIMATED WIRE LOADS
 * Row lines are counted for one pixel; bias lines run the height of the column block.

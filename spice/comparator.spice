@@ -1,18 +1,24 @@
-.subckt comparator col ramp out az pd vtail vtailc vdd vss vssa
+* fb is the first stage's feedback input, brought out so that the autozero loop can be broken
+* for AC; the column level joins it to sum.
+.subckt comparator col ramp sum fb out az pd vtail vtailc vdd vss vssa
 
 * COUPLING AND HOLD CAPACITORS
-* One unit size (100 fF) everywhere, top plates (c0) on sum and hold.
-xcpix sum col sky130_fd_pr__cap_mim_m3_1 W=7.07 L=7.07 MF=1
-xcramp sum ramp sky130_fd_pr__cap_mim_m3_1 W=7.07 L=7.07 MF=1
-xchold_a hold vssa sky130_fd_pr__cap_mim_m3_1 W=7.07 L=7.07 MF=1
-xchold_b hold vssa sky130_fd_pr__cap_mim_m3_1 W=7.07 L=7.07 MF=1
+* Equal 50 fF units, top plates (c0) on sum and hold, so that Cpix and Cramp share a centroid.
+xcpix_a sum col sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1
+xcpix_b sum col sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1
+xcramp_a sum ramp sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1
+xcramp_b sum ramp sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1
+xchold_a hold vssa sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1
+xchold_b hold vssa sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1
+xchold_c hold vssa sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1
+xchold_d hold vssa sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1
 
 * STAGES
-xfirst sum sum hold first vtail vtailc az_buffered az_bar pd_buffered vdd vssa first_stage
-xsecond first out az_buffered az_bar pd_buffered vdd vss second_stage
+xfirst sum fb hold first vtail vtailc az_buffered az_bar pd_buffered quiet vdd vssa first_stage
+xsecond first out az_buffered az_bar tie pd_buffered vtail vdd vss second_stage
 
 * CONTROL BUFFERS
-xcontrols az pd az_buffered az_bar pd_buffered vdd vss comparator_controls
+xcontrols az pd az_buffered az_bar tie pd_buffered vdd vss comparator_controls
 
 * ESTIMATED WIRE LOADS
 cw_sum sum vss 3f
@@ -21,11 +27,14 @@ cw_first first vss 3f
 cw_out out vss 5f
 cw_az az_buffered vss 4f
 cw_az_bar az_bar vss 4f
+cw_tie tie vss 3f
+cw_quiet quiet vss 3f
 
 .ends comparator
 
-* The stability bench reuses these buffers around its own copy of the loop.
-.subckt comparator_controls az pd az_buffered az_bar pd_buffered vdd vss
+* tie rises one inverter after az_buffered falls, so the T-switches' middle nodes are tied to
+* the quiet level only once both halves of each switch are off.
+.subckt comparator_controls az pd az_buffered az_bar tie pd_buffered vdd vss
 xaz_p az_bar az vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
 xaz_n az_bar az vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.5 nf=1
@@ -33,6 +42,10 @@ xaz_n az_bar az vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.5 nf=1
 xazb_p az_buffered az_bar vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
 xazb_n az_buffered az_bar vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.5 nf=1
++ ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 mult=1 m=1
+xtie_p tie az_buffered vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=0.5 nf=1
++ ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 mult=1 m=1
+xtie_n tie az_buffered vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.5 nf=1
 + ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 mult=1 m=1
 xpd_p pd_bar pd vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=0.5 nf=1
 + ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 mult=1 m=1

@@ -13,6 +13,7 @@ C {devices/ipin.sym} -400 200 0 0 {name=p_vtailc lab=vtailc}
 C {devices/ipin.sym} -400 240 0 0 {name=p_az lab=az}
 C {devices/ipin.sym} -400 280 0 0 {name=p_azb lab=azb}
 C {devices/ipin.sym} -400 320 0 0 {name=p_pd lab=pd}
+C {devices/opin.sym} -400 340 0 0 {name=p_quiet lab=quiet}
 C {devices/iopin.sym} -400 360 0 0 {name=p_vdd lab=vdd}
 C {devices/iopin.sym} -400 400 0 0 {name=p_vssa lab=vssa}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M1 L=1 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
@@ -113,13 +114,13 @@ C {devices/lab_pin.sym} 380 900 0 0 {name=l54 lab=azb}
 C {devices/lab_pin.sym} 420 870 0 1 {name=l55 lab=fb_mid}
 C {devices/lab_pin.sym} 420 900 0 1 {name=l56 lab=vdd}
 T {pfet of the second half} 490 850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 900 0 0 {name=M15 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 900 0 0 {name=M15 L=0.35 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 820 870 0 1 {name=l57 lab=fb_mid}
-C {devices/lab_pin.sym} 780 900 0 0 {name=l58 lab=azb}
-C {devices/lab_pin.sym} 820 930 0 1 {name=l59 lab=mirror}
-C {devices/lab_pin.sym} 820 900 0 1 {name=l60 lab=vssa}
-T {ties the middle node to the mirror node while az is low} 890 850 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 780 900 0 0 {name=l58 lab=az}
+C {devices/lab_pin.sym} 820 930 0 1 {name=l59 lab=quiet}
+C {devices/lab_pin.sym} 820 900 0 1 {name=l60 lab=vdd}
+T {pfet tie holds the middle node at the quiet level while az is low, and turns on as the nfet halves turn off} 890 850 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 900 0 0 {name=M16 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1220 870 0 1 {name=l61 lab=mirror}
@@ -148,13 +149,13 @@ C {devices/lab_pin.sym} 780 1200 0 0 {name=l74 lab=azb}
 C {devices/lab_pin.sym} 820 1170 0 1 {name=l75 lab=hold_mid}
 C {devices/lab_pin.sym} 820 1200 0 1 {name=l76 lab=vdd}
 T {pfet of the second half} 890 1150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 1200 0 0 {name=M20 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 1200 0 0 {name=M20 L=0.35 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1220 1170 0 1 {name=l77 lab=hold_mid}
-C {devices/lab_pin.sym} 1180 1200 0 0 {name=l78 lab=azb}
-C {devices/lab_pin.sym} 1220 1230 0 1 {name=l79 lab=mirror}
-C {devices/lab_pin.sym} 1220 1200 0 1 {name=l80 lab=vssa}
-T {ties the middle node to the mirror node while az is low} 1290 1150 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1180 1200 0 0 {name=l78 lab=az}
+C {devices/lab_pin.sym} 1220 1230 0 1 {name=l79 lab=quiet}
+C {devices/lab_pin.sym} 1220 1200 0 1 {name=l80 lab=vdd}
+T {same tie on the hold side} 1290 1150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1500 0 0 {name=M21 L=0.5 W=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 20 1530 0 1 {name=l81 lab=pdb}
@@ -176,3 +177,24 @@ C {devices/lab_pin.sym} 780 1500 0 0 {name=l90 lab=pdb}
 C {devices/lab_pin.sym} 820 1470 0 1 {name=l91 lab=vdd}
 C {devices/lab_pin.sym} 820 1500 0 1 {name=l92 lab=vdd}
 T {pulls out to vdd in power-down} 890 1450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 1500 0 0 {name=M24 L=2 W=1.34 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1220 1470 0 1 {name=l93 lab=vdd}
+C {devices/lab_pin.sym} 1180 1500 0 0 {name=l94 lab=quiet}
+C {devices/lab_pin.sym} 1220 1530 0 1 {name=l95 lab=quiet}
+C {devices/lab_pin.sym} 1220 1500 0 1 {name=l96 lab=vdd}
+T {replica of the mirror diode at 1 uA, W scaled from 2 for the same current density} 1290 1450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1800 0 0 {name=M25 L=0.5 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 20 1770 0 1 {name=l97 lab=quiet}
+C {devices/lab_pin.sym} -20 1800 0 0 {name=l98 lab=vtailc}
+C {devices/lab_pin.sym} 20 1830 0 1 {name=l99 lab=replica_mid}
+C {devices/lab_pin.sym} 20 1800 0 1 {name=l100 lab=vssa}
+T {replica tail cascode, one unit} 90 1750 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1800 0 0 {name=M26 L=2 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 420 1770 0 1 {name=l101 lab=replica_mid}
+C {devices/lab_pin.sym} 380 1800 0 0 {name=l102 lab=vtail}
+C {devices/lab_pin.sym} 420 1830 0 1 {name=l103 lab=vssa}
+C {devices/lab_pin.sym} 420 1800 0 1 {name=l104 lab=vssa}
+T {replica tail bottom, one unit for 1 uA} 490 1750 0 0 0.2 0.2 {}
