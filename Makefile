@@ -8,7 +8,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 RTL := rtl/counter.sv rtl/sequencer.sv rtl/column_logic.sv rtl/column_logic_cosim.sv
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all netlists logic convert test pytest clean
+.PHONY: all netlists logic layout layout-png convert test pytest clean
 
 all: netlists logic
 
@@ -34,13 +34,31 @@ build/logic/column_logic_bench.vvp: $(RTL)
 	@mkdir -p build/logic
 	iverilog -g2012 -s column_logic_cosim -Pcolumn_logic_cosim.SIGNAL_CYCLES=288 -o $@ $(RTL)
 
+# COMPARATOR LAYOUT
+# Magic draws the comparator from the kit's generators; the GDS stays under build/.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
+
+layout: build/layout/comparator.gds
+
+build/layout/comparator.gds: layout/comparator.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/comparator.log 2>&1 \
+	  || { tail -20 build/layout/comparator.log; exit 1; }
+	@test -s $@ || { echo "Magic wrote no $@"; tail -20 build/layout/comparator.log; exit 1; }
+	@grep area_um2 build/layout/comparator.log
+
+layout-png: build/layout/comparator.gds
+	$(PYTHON_EXE) layout/comparator_png.py $< doc/comparator.png
+
 # MAIN JOB
-convert: all
+convert: all layout
 	signoff sim signoff/column.toml conversion --corner tt
 
 # TESTS
 # Every configuration is run even when an earlier step fails, and the open items are printed last.
-test: all
+test: all layout
 	@status=0; \
 	$(PYTHON) -m pytest -q tests || status=1; \
 	for config in $(CONFIGS); do \

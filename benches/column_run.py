@@ -53,7 +53,6 @@ def write_deck(corner, name, stimulus, charge_fc, light_at, stop):
     deck = f"""Whole column, {name}
 .include {corner.header}
 .include {corner.netlist}
-.include {ROOT}/spice/comparator.spice
 .include {ROOT}/spice/column.spice
 .param charge_fc={charge_fc:.6f} t_light={light_at:.4e}
 .include {ROOT}/benches/column_supplies.spice

@@ -20,16 +20,6 @@ xsecond first out az_buffered az_bar tie pd_buffered vtail vdd vss second_stage
 * CONTROL BUFFERS
 xcontrols az pd az_buffered az_bar tie pd_buffered vdd vss comparator_controls
 
-* ESTIMATED WIRE LOADS
-cw_sum sum vss 3f
-cw_hold hold vssa 3f
-cw_first first vss 3f
-cw_out out vss 5f
-cw_az az_buffered vss 4f
-cw_az_bar az_bar vss 4f
-cw_tie tie vss 3f
-cw_quiet quiet vss 3f
-
 .ends comparator
 
 * tie rises one inverter after az_buffered falls, so the T-switches' middle nodes are tied to
