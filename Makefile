@@ -8,7 +8,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 RTL := rtl/counter.sv rtl/sequencer.sv rtl/column_logic.sv rtl/column_logic_cosim.sv
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all netlists logic convert test pytest clean
+.PHONY: all netlists logic convert test pytest clean crossings fullscale
 
 all: netlists logic
 
@@ -52,6 +52,46 @@ test: all
 
 pytest:
 	$(PYTHON) -m pytest -q tests
+
+# CROSSINGS AND FULL SCALE
+# Outside CI. Each run keeps its printout and exit status in build/crossings/NAME/BENCH.CORNER.log
+# and its own signoff folder beside it, so runs of one bench at several corners can go in
+# parallel (make -j3). The tables in the document are rewritten after every run has finished,
+# and the target then fails if any run gave no figure.
+CROSSINGS_CONFIG ?= crossings/column_crossings.toml
+CROSSINGS_BENCHES ?= conversion powerdown noise stability startup
+CROSSINGS_CORNERS ?= ff_hot_low ss_hot_low ss_cold_passives_low ff_hot_passives_high
+FULLSCALE_CONFIG ?= crossings/column_crossings.toml
+FULLSCALE_CORNERS ?= tt ss_cold ff_hot
+CROSSINGS_DOC ?= doc/crossings.rst
+
+crossings_name = $(basename $(notdir $(1)))
+CROSSINGS_RUNS := $(foreach bench,$(CROSSINGS_BENCHES),$(foreach corner,$(CROSSINGS_CORNERS),\
+  build/crossings/$(call crossings_name,$(CROSSINGS_CONFIG))/$(bench).$(corner).log))
+FULLSCALE_RUNS := $(foreach corner,$(FULLSCALE_CORNERS),\
+  build/crossings/$(call crossings_name,$(FULLSCALE_CONFIG))/fullscale.$(corner).log)
+.PHONY: $(CROSSINGS_RUNS) $(FULLSCALE_RUNS)
+
+crossings: $(CROSSINGS_RUNS)
+	$(PYTHON) crossings/tables.py --doc $(CROSSINGS_DOC) \
+	  --block $(call crossings_name,$(CROSSINGS_CONFIG)).crossings $(CROSSINGS_RUNS)
+
+fullscale: $(FULLSCALE_RUNS)
+	$(PYTHON) crossings/tables.py --doc $(CROSSINGS_DOC) \
+	  --block $(call crossings_name,$(FULLSCALE_CONFIG)).fullscale $(FULLSCALE_RUNS)
+
+$(CROSSINGS_RUNS): RUN_CONFIG = $(CROSSINGS_CONFIG)
+$(FULLSCALE_RUNS): RUN_CONFIG = $(FULLSCALE_CONFIG)
+$(CROSSINGS_RUNS) $(FULLSCALE_RUNS): build/crossings/%.log: all
+	@mkdir -p $(@D)
+	@set -- $(subst ., ,$(notdir $*)); \
+	command="signoff sim -j 1 --out $(basename $@) $(RUN_CONFIG) $$1 --corner $$2"; \
+	echo "$$command"; \
+	{ echo "command: $$command"; echo "started: $$(date '+%Y-%m-%d %H:%M')"; } > $@.part; \
+	$$command >> $@.part 2>&1; \
+	status=$$?; \
+	{ echo "finished: $$(date '+%Y-%m-%d %H:%M')"; echo "exit: $$status"; } >> $@.part; \
+	mv $@.part $@
 
 clean:
 	rm -rf build

@@ -1,0 +1,98 @@
+from column_measure import (MeasureError, column_step_mv, droop_mv, read_waves, row_code, row_times,
+                            value_at)
+from column_run import (STEP_TOLERANCE_MV, WAVE_NAMES, Corner, logic_source, main, report,
+                        run_ngspice, search_charge, write_deck)
+
+CYCLE = 20e-9
+START = 3.2e-6
+LIGHT = 2.9e-6
+STEP_MV = 900.0
+STIMULUS = "\n".join([
+    logic_source("rst_n", [(100e-9, 1)]),
+    logic_source("sleep", []),
+    logic_source("shutter", [(2.3e-6, 1), (2.34e-6, 0)]),
+    logic_source("start", [(START, 1), (START + 2 * CYCLE, 0)]),
+])
+HOLD_END = START + (25 + 25 + 10 + 64 + 50) * CYCLE
+READ_END = HOLD_END + 576 * CYCLE
+
+BENCH_LOGIC = "column_logic_bench.vvp"
+FULL_LOGIC = "column_logic.vvp"
+
+
+def full_logic(text):
+    """The column's logic deck with the full 576-cycle signal count in place of the bench build."""
+    if text.count(BENCH_LOGIC) != 1:
+        raise MeasureError(f"the logic deck names {BENCH_LOGIC} {text.count(BENCH_LOGIC)} times, not once")
+    return text.replace(BENCH_LOGIC, FULL_LOGIC)
+
+
+def simulate(corner, name, charge_fc, stop):
+    # write_deck copies the bench build's logic deck into the run folder; it is rewritten there
+    # before ngspice starts.
+    deck, waves = write_deck(corner, name, STIMULUS, charge_fc, LIGHT, stop)
+    logic = corner.directory / "column_logic.spice"
+    logic.write_text(full_logic(logic.read_text()))
+    run_ngspice(deck)
+    return read_waves(waves, WAVE_NAMES)
+
+
+def step_slope(tried):
+    """mV per fC between the last two runs at different charges, or through zero from the last."""
+    for (charge_a, step_a), (charge_b, step_b) in zip(tried[-2::-1], tried[::-1]):
+        if charge_a != charge_b:
+            slope = (step_b - step_a) / (charge_b - charge_a)
+            if slope == 0:
+                raise MeasureError("the column step no longer moves with the charge")
+            return slope
+    charge, step = tried[-1]
+    if not step > 0 or not charge > 0:
+        raise MeasureError(f"a charge of {charge:g} fC gave no column step ({step:g} mV)")
+    return step / charge
+
+
+def settle_step(run, tried, target, tolerance=STEP_TOLERANCE_MV, limit=3):
+    """Full runs from the searched charge until one's step lies within tolerance of target.
+
+    run(charge_fc) returns (step_mv, result); tried holds the search's (charge, step) pairs
+    and gets each full run's pair. Returns the last run's charge and result.
+    """
+    if not tried:
+        raise MeasureError("no searched charge to start the full runs from")
+    charge = tried[-1][0]
+    for _ in range(limit):
+        step, result = run(charge)
+        tried.append((charge, step))
+        if abs(step - target) <= tolerance:
+            return charge, result
+        charge += (target - step) / step_slope(tried)
+    raise MeasureError(f"the full run's step stays off {target} mV: {tried}")
+
+
+def fullscale():
+    corner = Corner()
+
+    def partial_step(charge_fc):
+        waves = simulate(corner, "fullscale_search", charge_fc, HOLD_END + 100e-9)
+        return column_step_mv(waves, row_times(waves, corner.vdd, START, through="signal_count"))
+
+    def full_run(charge_fc):
+        waves = simulate(corner, "fullscale", charge_fc, READ_END + 300e-9)
+        times = row_times(waves, corner.vdd, START)
+        return column_step_mv(waves, times), (waves, times)
+
+    _, _, tried = search_charge(partial_step, first_fc=36.0, target=STEP_MV)
+    charge, (waves, times) = settle_step(full_run, tried, STEP_MV)
+    report({
+        "code": row_code(waves, times, corner.vdd),
+        "step_mv": tried[-1][1],
+        "droop_mv": droop_mv(waves, times),
+        "ramp_at_trip_v": value_at(waves["time"], waves["v(ramp)"], times["signal_trip"]),
+        "column_at_trip_v": value_at(waves["time"], waves["v(col)"], times["signal_trip"]),
+        "charge_fc": charge,
+        "search_runs": len(tried),
+    })
+
+
+if __name__ == "__main__":
+    main(fullscale)
