@@ -37,3 +37,50 @@ transfer-gate and select-gate pull-downs are fully on as well; their terms are n
 4kT times their measured on-resistance, taken at the column. The reset-gate pull-down is on only
 because the .noise operating point holds the floating diffusion in reset, so, like the reset
 device, it counts as sampled and removed by CDS.
+
+Held gate drifting at 125 C
+---------------------------
+
+At ff_hot the first whole column read 409 for a 400 mV step. The second stage's held gate sat
+behind a single lvt switch whose other side is amp, which swings rail to rail in every count.
+At 125 C the off switch leaked enough to move the held gate by some 150 mV between the trips,
+and the second stage's switching point moved with it. The held gate now sits behind a T-switch.
+Its middle node is tied to vtail (near the held level) by an nfet driven from tie, which rises
+one inverter after az_buffered falls, so the tie closes only once both halves are off. The
+conversion at ff_hot reads 399 after the change.
+
+T-switch middle nodes following the pair
+----------------------------------------
+
+The middle nodes of the T-switches on sum and hold were tied to the first stage's mirror node,
+which moves about 100 mV whenever the pair is steered, so the off halves on hold saw that much
+and hold drooped. A replica of the mirror diode, fed by one tail unit at the same current
+density, now gives the quiet level that the middle nodes are tied to. It sits at the autozero
+level through both counts.
+
+Tie switches too weak at the autozero level
+-------------------------------------------
+
+The first try kept the nfet ties and moved them to the quiet level. At about 1.5 V with their
+body on vssa they were nearly off, the pfet half of the output switch leaked the middle node up
+to 1.86 V, and sum leaked after it: the conversion at ff_hot read 108. The first stage's ties
+are now pfets gated by az, which turn on as the nfet halves turn off. A first tie of the held
+gate's middle node to the quiet level (1.5 V, against 0.6 V on the held gate) left the held
+side of the switch with 0.9 V across it, and the held gate still drifted, so that tie goes to
+vtail.
+
+Noise run on an undefined operating point
+-----------------------------------------
+
+Once the T-switches held their nodes well, the .noise operating point put sum and hold at
+0.29 V, where only gmin defines a floating node. The pair was off and the estimate read
+0.99 LSB at ff_hot. The noise bench now runs the autozero first, reads the levels of sum, hold
+and the held gate, and holds each node at its level through a large inductor for the .noise run.
+
+Noise over the limit at ff_hot
+------------------------------
+
+With the operating point corrected the estimate read 0.69 LSB at ff_hot, with 0.29 LSB from
+each input device and 0.40 LSB of photodiode kT/C. Two 50 fF units on the first stage's output
+narrow the comparator's noise bandwidth, and the estimate reads 0.52 LSB at ff_hot. The added
+delay is the same in both counts.
