@@ -9,8 +9,17 @@ SETTLE_GUARD = 5e-9  # sample a settled level this long before the edge that end
 CODE_SAMPLE_DELAY = 100e-9  # d is read this long after the signal count ends, past its two-cycle latency
 ARM_STEP_V = 0.064
 
+BIAS_LINES = ["v(xcolumn.vbias)", "v(xcolumn.vcasc)", "v(xcolumn.vtail)", "v(xcolumn.vtailc)"]
+# A bias line counts as settled within 1 mV of its level. Through the sink, 1 mV on vbias moves
+# the column line by about 0.5 mV (the sink's gm over the follower's), half a code.
+BIAS_TOLERANCE_V = 1e-3
+
 
 class MeasureError(RuntimeError):
+    pass
+
+
+class NotSettled(MeasureError):
     pass
 
 
@@ -161,6 +170,54 @@ def offsets_mv(waves, times):
     signal_rise = value_at(time, ramp, times["signal_trip"]) - value_at(time, ramp, times["signal_count"])
     column_change = value_at(time, col, times["reset_trip"]) - value_at(time, col, times["signal_trip"])
     return 1e3 * (signal_rise - reset_rise - column_change), 1e3 * (reset_rise - ARM_STEP_V)
+
+
+# SETTLING
+
+def settle_time(time, value, start, stop, level, tolerance):
+    """Time from start after which value stays within tolerance of level, up to stop."""
+    if not tolerance > 0:
+        raise ValueError(f"tolerance must be positive, not {tolerance}")
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"window {start:g} to {stop:g} s lies outside the run")
+    inside = (time > start) & (time < stop)
+    points_t = np.concatenate(([start], time[inside], [stop]))
+    deviation = np.interp(points_t, time, value) - level
+    outside = np.nonzero(np.abs(deviation) > tolerance)[0]
+    if outside.size == 0:
+        raise MeasureError(f"never more than {tolerance:g} V off {level:g} V after {start:g} s")
+    last = outside[-1]
+    if last == len(points_t) - 1:
+        raise NotSettled(f"still {deviation[-1]:+.3g} V off {level:g} V at {stop:g} s")
+
+    # The band edge is crossed on the side the last outside point lies on.
+    t0, t1 = points_t[last], points_t[last + 1]
+    d0, d1 = deviation[last], deviation[last + 1]
+    edge = math.copysign(tolerance, d0)
+    return float(t0 + (edge - d0) * (t1 - t0) / (d1 - d0) - start)
+
+
+def bias_settle_us(waves, release, settled_at, until=None, tolerance=BIAS_TOLERANCE_V,
+                   lines=BIAS_LINES):
+    """Slowest bias line's settling time from the power-down release, and that line.
+
+    Each line is judged against its own level at settled_at, from the release up to until
+    (settled_at when not given).
+    """
+    missing = [line for line in lines if line not in waves]
+    if missing or not lines:
+        raise MeasureError(f"no waveform of {', '.join(missing) or 'any bias line'}")
+    time = waves["time"]
+    stop = settled_at if until is None else until
+    times = {}
+    for line in lines:
+        try:
+            level = value_at(time, waves[line], settled_at)
+            times[line] = settle_time(time, waves[line], release, stop, level, tolerance)
+        except MeasureError as error:
+            raise type(error)(f"{line}: {error}") from None
+    slowest = max(times, key=times.get)
+    return 1e6 * times[slowest], slowest
 
 
 def supply_power_uw(waves, vdd, vdd5, start, stop):

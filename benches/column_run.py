@@ -46,10 +46,11 @@ def level_text(level):
     return "{vdd}" if level else "0"
 
 
-def write_deck(corner, name, stimulus, charge_fc, light_at, stop):
+def write_deck(corner, name, stimulus, charge_fc, light_at, stop, probes=()):
     logic = (ROOT / "benches" / "column_logic.spice").read_text().replace("$ROOT", str(ROOT))
     (corner.directory / "column_logic.spice").write_text(logic)
     waves = f"{name}.txt"
+    names = " ".join(WAVE_NAMES + list(probes))
     deck = f"""Whole column, {name}
 .include {corner.header}
 .include {corner.netlist}
@@ -59,13 +60,13 @@ def write_deck(corner, name, stimulus, charge_fc, light_at, stop):
 .include {ROOT}/benches/column_supplies.spice
 .include column_logic.spice
 {stimulus}
-.save {' '.join(WAVE_NAMES)}
+.save {names}
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran 0.5n {stop:.4e}
-wrdata {waves} {' '.join(WAVE_NAMES)}
+wrdata {waves} {names}
 .endc
 .end
 """
@@ -86,10 +87,16 @@ def run_ngspice(deck):
                            + "; ".join(errors[:3]))
 
 
-def simulate(corner, name, stimulus, charge_fc, light_at, stop):
-    deck, waves = write_deck(corner, name, stimulus, charge_fc, light_at, stop)
+def simulate(corner, name, stimulus, charge_fc, light_at, stop, probes=()):
+    deck, waves = write_deck(corner, name, stimulus, charge_fc, light_at, stop, probes)
     run_ngspice(deck)
-    return read_waves(waves, WAVE_NAMES)
+    return read_waves(waves, WAVE_NAMES + list(probes))
+
+
+def partial_step_mv(corner, name, stimulus, charge_fc, light_at, stop, row_after):
+    """Settled column step of a run that ends after the hold step."""
+    waves = simulate(corner, name, stimulus, charge_fc, light_at, stop)
+    return column_step_mv(waves, row_times(waves, corner.vdd, row_after, through="signal_count"))
 
 
 def search_charge(step_of, first_fc, target=STEP_TARGET_MV, tolerance=SEARCH_TOLERANCE_MV, limit=6):
@@ -119,18 +126,20 @@ def search_charge(step_of, first_fc, target=STEP_TARGET_MV, tolerance=SEARCH_TOL
     raise MeasureError(f"no charge within {tolerance} mV of {target} mV after {limit} runs: {tried}")
 
 
-def set_step(corner, name, stimulus, light_at, partial_stop, full_stop, first_fc, row_after):
+def set_step(corner, name, stimulus, light_at, partial_stop, full_stop, first_fc, row_after,
+             probes=()):
     """Search the charge on runs that end after the hold step, then run the whole read.
 
-    Returns the full run's waveforms, its row times, the charge and the runs made.
+    Returns the full run's waveforms, its row times, the charge and the runs made. probes are
+    further vectors saved in the full run.
     """
     def partial_step(charge_fc):
-        waves = simulate(corner, f"{name}_search", stimulus, charge_fc, light_at, partial_stop)
-        return column_step_mv(waves, row_times(waves, corner.vdd, row_after, through="signal_count"))
+        return partial_step_mv(corner, f"{name}_search", stimulus, charge_fc, light_at,
+                               partial_stop, row_after)
 
     charge, _, tried = search_charge(partial_step, first_fc)
     for _ in range(3):
-        waves = simulate(corner, name, stimulus, charge, light_at, full_stop)
+        waves = simulate(corner, name, stimulus, charge, light_at, full_stop, probes)
         times = row_times(waves, corner.vdd, row_after)
         step = column_step_mv(waves, times)
         tried.append((charge, step))

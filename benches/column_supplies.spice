@@ -16,11 +16,12 @@ xref_out ibias ref_gate vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=2 nf=1
 cw_ibias ibias 0 50f
 
 * PHOTODIODE AND LIGHT
-* A 12 um square n-well photodiode, about 30 fF at its reset level: the 59 fC of a 1 V column
-* step moves it by about 2 V, and it stays reverse biased.
-.param pd_area=144 pd_perim=48
-* Light is a current pulse that removes charge_fc of charge from the photodiode.
-xphotodiode vss photodiode sky130_fd_pr__photodiode area={pd_area} perim={pd_perim}
+* The photodiode is a MIM capacitor with no junction, because a pinned photodiode has almost no
+* dark current while the kit's n-well diode leaks about 1 nA at 125 C. 3.7 um square gives the
+* 30 fF of a 12 um square n-well photodiode at its reset level. The 73 fC of a 1 V column step
+* at ss_cold take it from its 3.2 V reset level to 1.1 V, so the transfer device's junction
+* stays reverse biased.
+xphotodiode photodiode vss sky130_fd_pr__cap_mim_m3_1 W=3.7 L=3.7 MF=1
 iphoto photodiode 0 pwl(0 0 {t_light} 0 {t_light + 1n} {charge_fc*1e-15/200n}
 + {t_light + 200n} {charge_fc*1e-15/200n} {t_light + 201n} 0)
 

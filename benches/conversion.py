@@ -1,7 +1,7 @@
-"""Whole-column conversion of a 400 mV column step: code, step, droop and active power."""
+"""Whole-column conversion of a 400 mV column step: code, step, dark step, droop and power."""
 
 from column_measure import droop_mv, row_code, supply_power_uw
-from column_run import Corner, logic_source, main, report, set_step
+from column_run import Corner, logic_source, main, partial_step_mv, report, set_step
 
 CYCLE = 20e-9
 START = 3.2e-6
@@ -22,9 +22,12 @@ def conversion():
         corner, "conversion", STIMULUS, LIGHT,
         partial_stop=HOLD_END + 100e-9, full_stop=READ_END + 300e-9,
         first_fc=16.0, row_after=START)
+    dark = partial_step_mv(corner, "conversion_dark", STIMULUS, 0.0, LIGHT,
+                           stop=HOLD_END + 100e-9, row_after=START)
     report({
         "code": row_code(waves, times, corner.vdd),
         "step_mv": tried[-1][1],
+        "dark_mv": dark,
         "droop_mv": droop_mv(waves, times),
         "power_uw": supply_power_uw(waves, corner.vdd, corner.vdd5, times["select"], times["end"]),
         "charge_fc": charge,

@@ -1,8 +1,9 @@
-"""Wake from power-down: a 400 mV row read as soon as the sequencer allows, then a dark row."""
+"""Wake from power-down: bias settling, a 400 mV row read as soon as allowed, then a dark row."""
 
 import sys
 
-from column_measure import row_code, row_times
+from column_measure import (BIAS_LINES, SETTLE_GUARD, NotSettled, bias_settle_us, row_code,
+                            row_times)
 from column_run import Corner, logic_source, main, report, set_step
 
 CYCLE = 20e-9
@@ -28,7 +29,7 @@ def wake():
     waves, first, charge, tried = set_step(
         corner, "wake", STIMULUS, LIGHT,
         partial_stop=FIRST_HOLD_END + 200e-9, full_stop=RELEASE + WAKE_WAIT + 2 * ROW + 400e-9,
-        first_fc=16.0, row_after=RELEASE)
+        first_fc=16.0, row_after=RELEASE, probes=BIAS_LINES)
     second = row_times(waves, corner.vdd, first["end"])
     code = row_code(waves, first, corner.vdd)
     figures = {
@@ -37,6 +38,20 @@ def wake():
         "step_mv": tried[-1][1],
         "charge_fc": charge,
     }
+
+    # BIAS SETTLING
+    # The first row's select swings the column line by over 3 V, which kicks vcasc by about 0.3 V
+    # and vbias by 0.1 V, so bias_settle_us ends inside that row's autozero. bias_ready_us is
+    # judged up to the select edge and shows what the wait itself must cover.
+    autozero_end = first["autozero_end"] - SETTLE_GUARD
+    figures["bias_settle_us"], slowest = bias_settle_us(waves, RELEASE, autozero_end)
+    print(f"last bias line to settle: {slowest}", file=sys.stderr)
+    try:
+        figures["bias_ready_us"], _ = bias_settle_us(waves, RELEASE, autozero_end,
+                                                     until=first["select"])
+    except NotSettled as error:
+        print(f"no bias_ready_us, the first row starts first: {error}", file=sys.stderr)
+
     if CODE400[0] <= code <= CODE400[1]:
         figures["wake_us"] = 1e6 * (first["select"] - RELEASE)
     else:

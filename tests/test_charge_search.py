@@ -1,7 +1,9 @@
+from types import SimpleNamespace
+
 import pytest
 
 from column_measure import MeasureError
-from column_run import logic_source, search_charge
+from column_run import WAVE_NAMES, logic_source, search_charge, write_deck
 
 
 def test_search_reaches_the_step_on_a_curved_pixel():
@@ -40,3 +42,16 @@ def test_logic_source_edges():
     assert text == ("vstart start 0 pwl(0 0 1.0000e-06 0 1.0005e-06 {vdd} "
                     "1.0400e-06 {vdd} 1.0405e-06 0)")
     assert logic_source("sleep", []) == "vsleep sleep 0 pwl(0 0)"
+
+
+def test_deck_saves_the_probes(tmp_path):
+    corner = SimpleNamespace(directory=tmp_path, header="header.spice", netlist="cells.spice")
+    probes = ["v(xcolumn.vbias)", "v(xcolumn.vtail)"]
+    deck, waves = write_deck(corner, "wake", "", 20.0, 2.9e-6, 1e-5, probes)
+    lines = deck.read_text().splitlines()
+    saved = next(line for line in lines if line.startswith(".save")).split()[1:]
+    written = next(line for line in lines if line.startswith("wrdata")).split()[2:]
+    assert saved == written == WAVE_NAMES + probes
+    assert waves == tmp_path / "wake.txt"
+    deck, _ = write_deck(corner, "conversion", "", 20.0, 2.9e-6, 1e-5)
+    assert "v(xcolumn.vbias)" not in deck.read_text()

@@ -1,8 +1,11 @@
+import math
+
 import numpy as np
 import pytest
 
-from column_measure import (MeasureError, code_from_levels, column_step_mv, crossing, droop_mv,
-                            offsets_mv, read_waves, row_code, row_times, supply_power_uw)
+from column_measure import (BIAS_LINES, MeasureError, NotSettled, bias_settle_us,
+                            code_from_levels, column_step_mv, crossing, droop_mv, offsets_mv,
+                            read_waves, row_code, row_times, settle_time, supply_power_uw)
 
 VDD = 1.8
 VDD5 = 5.0
@@ -143,3 +146,111 @@ def test_read_waves(tmp_path):
     path.write_text(" time v(a)\n 0 1\n 1e-9\n")
     with pytest.raises(MeasureError):
         read_waves(path)
+
+
+# BIAS SETTLING
+
+RELEASE = 1e-6
+SETTLED_AT = 4e-6
+SETTLE_GRID = np.arange(0, 5e-6, 1e-9)
+
+
+def released_line(level, tau, start=0.0):
+    """A line held at start in power-down that approaches level exponentially after the release."""
+    elapsed = np.clip(SETTLE_GRID - RELEASE, 0, None)
+    return level + (start - level) * np.exp(-elapsed / tau)
+
+
+def expected_settle(swing, tau, tolerance=1e-3):
+    """Exact answer when the level is taken at SETTLED_AT, as bias_settle_us takes it."""
+    return -tau * math.log(tolerance / swing + math.exp(-(SETTLED_AT - RELEASE) / tau))
+
+
+def test_settle_time_of_an_exponential():
+    tau = 100e-9
+    value = released_line(0.8, tau)
+    settle = settle_time(SETTLE_GRID, value, RELEASE, SETTLED_AT, 0.8, 1e-3)
+    assert settle == pytest.approx(tau * math.log(800), rel=2e-3)
+
+
+def test_settle_time_scales_with_tau_and_tolerance():
+    tau = 100e-9
+    slow = settle_time(SETTLE_GRID, released_line(0.8, 2 * tau), RELEASE, SETTLED_AT, 0.8, 1e-3)
+    assert slow == pytest.approx(2 * tau * math.log(800), rel=2e-3)
+    loose = settle_time(SETTLE_GRID, released_line(0.8, tau), RELEASE, SETTLED_AT, 0.8, 2e-3)
+    assert loose == pytest.approx(tau * math.log(400), rel=2e-3)
+
+
+def test_settle_time_from_above_and_below():
+    tau = 150e-9
+    rising, falling = (settle_time(SETTLE_GRID, released_line(0.6, tau, start), RELEASE, SETTLED_AT,
+                                   0.6, 1e-3) for start in (0.0, 1.2))
+    assert rising == pytest.approx(tau * math.log(600), rel=2e-3)
+    assert falling == pytest.approx(rising, rel=2e-3)
+
+
+def kicked_line():
+    """In band 100 ns after the release, then 5 mV low from 2.0 to 2.1 us with 10 ns edges."""
+    value = np.where(SETTLE_GRID < RELEASE + 100e-9, 0.0, 0.7)
+    return value + np.interp(SETTLE_GRID, [2.0e-6, 2.01e-6, 2.1e-6, 2.11e-6], [0, -5e-3, -5e-3, 0])
+
+
+def test_settle_time_counts_the_last_excursion_inside_the_window():
+    # The way back crosses -1 mV 8 ns into the kick's last edge.
+    settle = settle_time(SETTLE_GRID, kicked_line(), RELEASE, SETTLED_AT, 0.7, 1e-3)
+    assert settle == pytest.approx(2.108e-6 - RELEASE, abs=1e-10)
+    settle = settle_time(SETTLE_GRID, kicked_line(), RELEASE, 1.9e-6, 0.7, 1e-3)
+    assert settle == pytest.approx(100e-9, abs=1e-10)
+
+
+def test_settle_time_fails_when_never_released_or_never_settled():
+    flat = np.full_like(SETTLE_GRID, 0.7)
+    with pytest.raises(MeasureError):
+        settle_time(SETTLE_GRID, flat, RELEASE, SETTLED_AT, 0.7, 1e-3)
+    with pytest.raises(NotSettled):
+        settle_time(SETTLE_GRID, kicked_line(), RELEASE, 2.05e-6, 0.7, 1e-3)
+    with pytest.raises(MeasureError):
+        settle_time(SETTLE_GRID, released_line(0.7, 1e-7), RELEASE, 6e-6, 0.7, 1e-3)
+    with pytest.raises(ValueError):
+        settle_time(SETTLE_GRID, released_line(0.7, 1e-7), RELEASE, SETTLED_AT, 0.7, 0.0)
+
+
+def bias_waves(taus):
+    waves = {"time": SETTLE_GRID}
+    for line, tau, level in zip(BIAS_LINES, taus, [0.9, 1.6, 0.55, 0.75]):
+        waves[line] = released_line(level, tau)
+    return waves
+
+
+def test_bias_settle_takes_the_slowest_line_in_either_order():
+    taus = [100e-9, 300e-9, 150e-9, 200e-9]
+    worst, slowest = bias_settle_us(bias_waves(taus), RELEASE, SETTLED_AT)
+    assert slowest == BIAS_LINES[1]
+    assert worst == pytest.approx(1e6 * expected_settle(1.6, 300e-9), rel=2e-3)
+    worst, slowest = bias_settle_us(bias_waves(taus[::-1]), RELEASE, SETTLED_AT)
+    assert slowest == BIAS_LINES[2]
+    assert worst == pytest.approx(1e6 * expected_settle(0.55, 300e-9), rel=2e-3)
+
+
+def test_bias_settle_up_to_an_earlier_edge():
+    waves = bias_waves([100e-9] * 4)
+    waves[BIAS_LINES[0]] = kicked_line()
+    worst, slowest = bias_settle_us(waves, RELEASE, SETTLED_AT)
+    assert (worst, slowest) == (pytest.approx(1.108), BIAS_LINES[0])
+    worst, _ = bias_settle_us(waves, RELEASE, SETTLED_AT, until=1.9e-6)
+    assert worst == pytest.approx(1e6 * expected_settle(1.6, 100e-9), rel=2e-3)
+    with pytest.raises(NotSettled, match="vbias"):
+        bias_settle_us(waves, RELEASE, SETTLED_AT, until=2.05e-6)
+
+
+def test_bias_settle_fails_on_a_missing_or_idle_line():
+    waves = bias_waves([100e-9] * 4)
+    del waves[BIAS_LINES[2]]
+    with pytest.raises(MeasureError, match="vtail"):
+        bias_settle_us(waves, RELEASE, SETTLED_AT)
+    waves = bias_waves([100e-9] * 4)
+    waves[BIAS_LINES[3]] = np.full_like(SETTLE_GRID, 0.75)
+    with pytest.raises(MeasureError, match="vtailc"):
+        bias_settle_us(waves, RELEASE, SETTLED_AT)
+    with pytest.raises(MeasureError):
+        bias_settle_us(waves, RELEASE, SETTLED_AT, lines=[])
