@@ -126,8 +126,40 @@ def search_charge(step_of, first_fc, target=STEP_TARGET_MV, tolerance=SEARCH_TOL
     raise MeasureError(f"no charge within {tolerance} mV of {target} mV after {limit} runs: {tried}")
 
 
+def step_slope(tried):
+    """mV per fC between the last two runs at different charges, or through zero from the last."""
+    for (charge_a, step_a), (charge_b, step_b) in zip(tried[-2::-1], tried[::-1]):
+        if charge_a != charge_b:
+            slope = (step_b - step_a) / (charge_b - charge_a)
+            if slope == 0:
+                raise MeasureError("the column step no longer moves with the charge")
+            return slope
+    charge, step = tried[-1]
+    if not step > 0 or not charge > 0:
+        raise MeasureError(f"a charge of {charge:g} fC gave no column step ({step:g} mV)")
+    return step / charge
+
+
+def settle_step(run, tried, target, tolerance=STEP_TOLERANCE_MV, limit=3):
+    """Full runs from the searched charge until one's step lies within tolerance of target.
+
+    run(charge_fc) returns (step_mv, result); tried holds the search's (charge, step) pairs
+    and gets each full run's pair. Returns the last run's charge and result.
+    """
+    if not tried:
+        raise MeasureError("no searched charge to start the full runs from")
+    charge = tried[-1][0]
+    for _ in range(limit):
+        step, result = run(charge)
+        tried.append((charge, step))
+        if abs(step - target) <= tolerance:
+            return charge, result
+        charge += (target - step) / step_slope(tried)
+    raise MeasureError(f"the full run's step stays off {target} mV: {tried}")
+
+
 def set_step(corner, name, stimulus, light_at, partial_stop, full_stop, first_fc, row_after,
-             probes=()):
+             probes=(), target=STEP_TARGET_MV):
     """Search the charge on runs that end after the hold step, then run the whole read.
 
     Returns the full run's waveforms, its row times, the charge and the runs made. probes are
@@ -137,17 +169,14 @@ def set_step(corner, name, stimulus, light_at, partial_stop, full_stop, first_fc
         return partial_step_mv(corner, f"{name}_search", stimulus, charge_fc, light_at,
                                partial_stop, row_after)
 
-    charge, _, tried = search_charge(partial_step, first_fc)
-    for _ in range(3):
-        waves = simulate(corner, name, stimulus, charge, light_at, full_stop, probes)
+    def full_run(charge_fc):
+        waves = simulate(corner, name, stimulus, charge_fc, light_at, full_stop, probes)
         times = row_times(waves, corner.vdd, row_after)
-        step = column_step_mv(waves, times)
-        tried.append((charge, step))
-        if abs(step - STEP_TARGET_MV) <= STEP_TOLERANCE_MV:
-            return waves, times, charge, tried
-        (charge_a, step_a), (charge_b, step_b) = tried[-2], tried[-1]
-        charge = charge_b + (STEP_TARGET_MV - step_b) * (charge_b - charge_a) / (step_b - step_a)
-    raise MeasureError(f"the full run's step stays off {STEP_TARGET_MV} mV: {tried}")
+        return column_step_mv(waves, times), (waves, times)
+
+    _, _, tried = search_charge(partial_step, first_fc, target=target)
+    charge, (waves, times) = settle_step(full_run, tried, target)
+    return waves, times, charge, tried
 
 
 def report(figures):

@@ -1,7 +1,7 @@
 from column_measure import (MeasureError, column_step_mv, droop_mv, read_waves, row_code, row_times,
                             value_at)
-from column_run import (STEP_TOLERANCE_MV, WAVE_NAMES, Corner, logic_source, main, report,
-                        run_ngspice, search_charge, write_deck)
+from column_run import (WAVE_NAMES, Corner, logic_source, main, report, run_ngspice,
+                        search_charge, settle_step, write_deck)
 
 CYCLE = 20e-9
 START = 3.2e-6
@@ -35,38 +35,6 @@ def simulate(corner, name, charge_fc, stop):
     logic.write_text(full_logic(logic.read_text()))
     run_ngspice(deck)
     return read_waves(waves, WAVE_NAMES)
-
-
-def step_slope(tried):
-    """mV per fC between the last two runs at different charges, or through zero from the last."""
-    for (charge_a, step_a), (charge_b, step_b) in zip(tried[-2::-1], tried[::-1]):
-        if charge_a != charge_b:
-            slope = (step_b - step_a) / (charge_b - charge_a)
-            if slope == 0:
-                raise MeasureError("the column step no longer moves with the charge")
-            return slope
-    charge, step = tried[-1]
-    if not step > 0 or not charge > 0:
-        raise MeasureError(f"a charge of {charge:g} fC gave no column step ({step:g} mV)")
-    return step / charge
-
-
-def settle_step(run, tried, target, tolerance=STEP_TOLERANCE_MV, limit=3):
-    """Full runs from the searched charge until one's step lies within tolerance of target.
-
-    run(charge_fc) returns (step_mv, result); tried holds the search's (charge, step) pairs
-    and gets each full run's pair. Returns the last run's charge and result.
-    """
-    if not tried:
-        raise MeasureError("no searched charge to start the full runs from")
-    charge = tried[-1][0]
-    for _ in range(limit):
-        step, result = run(charge)
-        tried.append((charge, step))
-        if abs(step - target) <= tolerance:
-            return charge, result
-        charge += (target - step) / step_slope(tried)
-    raise MeasureError(f"the full run's step stays off {target} mV: {tried}")
 
 
 def fullscale():

@@ -1,12 +1,12 @@
 Design review
 =============
 
-The column's architecture was reviewed before design by reviewers who had no part in it, working
-concrete cases by hand against the kit's model cards. Each finding below was fixed in the
-architecture before any circuit was drawn, and none eased a limit of the specification. A second
-reading of the architecture and the specification added case 12. The last column names the bench
-or test that shows each case now. Rows that name the logic bench are covered by the conversion
-at tt until that bench exists.
+The column's architecture was read before design against the specification, hunting one kind
+of failure at a time, with concrete cases worked out on paper from the kit's model cards and no
+simulation. Each finding below was fixed in the architecture before any circuit was drawn, and
+none eased a limit of the specification. A second reading of the architecture and the
+specification added case 12. The last column names the bench or test that shows each case now.
+Rows that name the logic bench are covered by the conversion at tt until that bench exists.
 
 .. list-table::
    :header-rows: 1
@@ -31,7 +31,7 @@ at tt until that bench exists.
      - high
      - Hard pfet_g5v0d10v5 reset to vdd5, follower source on col, pfet select in the follower's
        drain, threshold-limited transfer; column reset near 3.0 V at ss_cold.
-     - code400 at ss_cold; the 1 V step at ss_cold of the crossings run (later)
+     - code400 at ss_cold; the full-scale run (a 0.9 V step at each corner)
    * - 3
      - The photodiode is never cleared, so the first transfer moves the column with no charge
        and a quarter of each signal stays for the next row.
@@ -105,3 +105,87 @@ at tt until that bench exists.
        the shutter and before the read starts.
      - the project's own row exposure_kept (conversion at tt, light collected after the shutter
        and before the read: 400 LSB), wake; rtl/sequencer.sv
+
+First whole column
+------------------
+
+The first whole column on schematic netlists was then read at its three corners, with the
+conversions at ff_hot rerun with the comparator's inner nodes saved. These cases were measured in
+those runs, not worked out on paper.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - At ff_hot the comparator's trip point moved between the reset trip and the signal trip. The
+       second stage's held gate sat behind one lvt switch whose other side, amp, swings rail to
+       rail; at 125 C it leaked, the held gate moved from 0.577 V at the reset trip to 0.644 V at
+       the signal trip, and a 400 mV step read 409. The error does not scale with the step.
+     - high
+     - The held gate sits behind a T-switch whose middle node is tied to vtail, near the held
+       level, by a tie that closes one inverter after the switch opens.
+     - conversion (code400 at ff_hot, 399); the own row small_step (a 100 mV step at ff_hot)
+   * - 14
+     - The T-switches' middle nodes on sum and hold were tied to the mirror node, which moves
+       about 100 mV whenever the pair is steered, so hold drooped by about 4 mV in the hold step
+       at ff_hot.
+     - high
+     - A replica of the mirror diode at the same current density sets a quiet level at the
+       autozero level, held through both counts; pfet ties gated by az hold the middle nodes there.
+     - conversion (code400 at every corner); offset (column_offset, 30 samples)
+   * - 15
+     - The kit's n-well photodiode model leaks about 1 nA at 125 C, so at ff_hot a dark row was not
+       dark and a step under 100 mV could not be set.
+     - high
+     - The bench photodiode is a charge source on a 30 fF MIM capacitor; the conversion bench
+       prints the dark signal (dark_mv) at each corner.
+     - conversion (dark_mv), wake (lag_lsb), small_step at ff_hot
+   * - 16
+     - The wake figure was the sequencer's fixed wait plus a cycle and showed no margin.
+     - medium
+     - The wake bench prints the bias lines' settling time (bias_ready_us, bias_settle_us)
+       beside wake_us.
+     - wake
+   * - 17
+     - The noise row missed at ff_hot (0.662 LSB), with the photodiode's kT/C and the input pair
+       the largest terms.
+     - high
+     - Two 50 fF units on the first stage's output narrow the comparator's noise bandwidth; the
+       photodiode terms stay counted. The noise bench holds sum, hold and the held gate at their
+       autozero levels for its operating point.
+     - noise at every corner
+   * - 18
+     - The conversion bench stops at 576 codes, so no run showed a full-scale step.
+     - medium
+     - ``make fullscale`` converts a 0.9 V step with the full signal count at each corner,
+       outside CI.
+     - the full-scale run, recorded with the crossings
+   * - 20
+     - Once the comparator is drawn, sum and fb are one net inside it, so the stability bench's
+       probe has nowhere to go; the start-up bench's ``.ic`` named inner nets hierarchically, and
+       the command benches would define the comparator twice.
+     - high
+     - fb is a port of the comparator, joined to sum at the column level; the benches use flat
+       names and include no second definition.
+     - stability and startup on the extracted comparator
+   * - 23
+     - With one 100 fF unit each, Cpix and Cramp could not share a centroid, yet their ratio alone
+       sets the gain.
+     - medium
+     - Every capacitor is made of equal 50 fF units, each its own instance, in schematic and
+       layout alike.
+     - code400 on the extracted comparator; LVS of the comparator
+   * - 24
+     - The crossings ran only on the schematic comparator, with estimated wire loads that ignore
+       the capacitor corner.
+     - medium
+     - The crossings are run again on the extracted comparator, with its own start-up bench, and
+       both runs are recorded.
+     - ``make crossings`` on both configurations, recorded
+

@@ -45,9 +45,9 @@ At ff_hot the first whole column read 409 for a 400 mV step. The second stage's 
 behind a single lvt switch whose other side is amp, which swings rail to rail in every count.
 At 125 C the off switch leaked enough to move the held gate by some 150 mV between the trips,
 and the second stage's switching point moved with it. The held gate now sits behind a T-switch.
-Its middle node is tied to vtail (near the held level) by an nfet driven from tie, which rises
-one inverter after az_buffered falls, so the tie closes only once both halves are off. The
-conversion at ff_hot reads 399 after the change.
+Its middle node is tied to a replica of the held level (a copy of the input device with its gate
+at the quiet level, into a diode copy of the load) by an nfet driven from tie, which rises one
+inverter after az_buffered falls, so the tie closes only once both halves are off.
 
 T-switch middle nodes following the pair
 ----------------------------------------
@@ -66,8 +66,17 @@ body on vssa they were nearly off, the pfet half of the output switch leaked the
 to 1.86 V, and sum leaked after it: the conversion at ff_hot read 108. The first stage's ties
 are now pfets gated by az, which turn on as the nfet halves turn off. A first tie of the held
 gate's middle node to the quiet level (1.5 V, against 0.6 V on the held gate) left the held
-side of the switch with 0.9 V across it, and the held gate still drifted, so that tie goes to
-vtail.
+side of the switch with 0.9 V across it, and the held gate still drifted.
+
+Held gate's tie loading the tail bias line
+------------------------------------------
+
+The next try tied the held gate's middle node to vtail, which sits near the held level. The
+wake run at ff_hot then showed every bias line moving to a new level when the first row was
+selected (vtail from 0.506 V to 0.477 V, vbias by 72 mV). With amp high and az low, the off
+pfet half on the amp side leaked tens of nA from vdd into vtail through the tie, and every
+column of an array would add its own share. The tie now goes to a local replica of the held
+level, which sinks that leakage inside the column.
 
 Noise run on an undefined operating point
 -----------------------------------------

@@ -18,7 +18,7 @@ xcband_b first vdd sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1
 
 * STAGES
 xfirst sum fb hold first vtail vtailc az_buffered az_bar pd_buffered quiet vdd vssa first_stage
-xsecond first out az_buffered az_bar tie pd_buffered vtail vdd vss second_stage
+xsecond first out az_buffered az_bar tie pd_buffered quiet vdd vss second_stage
 
 * CONTROL BUFFERS
 xcontrols az pd az_buffered az_bar tie pd_buffered vdd vss comparator_controls

@@ -1,7 +1,8 @@
 import pytest
 
 from column_measure import MeasureError
-from fullscale import BENCH_LOGIC, FULL_LOGIC, full_logic, settle_step, step_slope
+from column_run import settle_step, step_slope
+from fullscale import BENCH_LOGIC, FULL_LOGIC, full_logic
 
 LOGIC = ('.model column_logic d_cosim simulation="ivlng" '
          'sim_args=["/work/build/logic/column_logic_bench.vvp"]\n')

@@ -91,10 +91,24 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 600 0 0 {name=M11 L=0.15 W=0.42 nf=1 mul
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1220 570 0 1 {name=l43 lab=held_mid}
 C {devices/lab_pin.sym} 1180 600 0 0 {name=l44 lab=tie}
-C {devices/lab_pin.sym} 1220 630 0 1 {name=l45 lab=quiet}
+C {devices/lab_pin.sym} 1220 630 0 1 {name=l45 lab=held_ref}
 C {devices/lab_pin.sym} 1220 600 0 1 {name=l46 lab=vss}
-T {holds the middle node at the quiet level, so the held side sees neither rail} 1290 550 0 0 0.2 0.2 {}
+T {ties the middle node to the held level's replica once both halves are off, so the held side sees no voltage} 1290 550 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 900 0 0 {name=C2 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 870 0 1 {name=l47 lab=held}
 C {devices/lab_pin.sym} 0 930 0 1 {name=l48 lab=vss}
 T {second unit of the held capacitor} 90 850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 900 0 0 {name=M12 L=2 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 420 870 0 1 {name=l49 lab=vdd}
+C {devices/lab_pin.sym} 380 900 0 0 {name=l50 lab=quiet}
+C {devices/lab_pin.sym} 420 930 0 1 {name=l51 lab=held_ref}
+C {devices/lab_pin.sym} 420 900 0 1 {name=l52 lab=vdd}
+T {replica of M1, its gate at the first stage's autozero level, so 1.5 uA} 490 850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 900 0 0 {name=M13 L=2 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 820 870 0 1 {name=l53 lab=held_ref}
+C {devices/lab_pin.sym} 780 900 0 0 {name=l54 lab=held_ref}
+C {devices/lab_pin.sym} 820 930 0 1 {name=l55 lab=vss}
+C {devices/lab_pin.sym} 820 900 0 1 {name=l56 lab=vss}
+T {replica of the load M2 as a diode, at the held gate's autozero level} 890 850 0 0 0.2 0.2 {}
