@@ -1,19 +1,10 @@
 from column_measure import (MeasureError, column_step_mv, droop_mv, read_waves, row_code, row_times,
                             value_at)
-from column_run import (WAVE_NAMES, Corner, logic_source, main, report, run_ngspice,
-                        search_charge, settle_step, write_deck)
+from column_run import (WAVE_NAMES, Corner, main, report, run_ngspice, search_charge, settle_step,
+                        write_deck)
+from conversion import CYCLE, HOLD_END, LIGHT, START, STIMULUS
 
-CYCLE = 20e-9
-START = 3.2e-6
-LIGHT = 2.9e-6
 STEP_MV = 900.0
-STIMULUS = "\n".join([
-    logic_source("rst_n", [(100e-9, 1)]),
-    logic_source("sleep", []),
-    logic_source("shutter", [(2.3e-6, 1), (2.34e-6, 0)]),
-    logic_source("start", [(START, 1), (START + 2 * CYCLE, 0)]),
-])
-HOLD_END = START + (25 + 25 + 10 + 64 + 50) * CYCLE
 READ_END = HOLD_END + 576 * CYCLE
 
 BENCH_LOGIC = "column_logic_bench.vvp"
