@@ -179,7 +179,7 @@ load comparator
 array set cap_x {west 4.23 sum 12.23 hold 18.77 east 26.77}
 array set cap_flip {west 1 sum 1 hold 0 east 0}
 set cap_pitch 6.54
-set cap_row6 47.9
+set cap_row6 48.4
 proc cap_y {row} { global cap_pitch cap_row6; expr {$cap_row6 + (6-$row)*$cap_pitch} }
 
 # Strip of the bottom-plate contact, as {x1 x2}
@@ -236,24 +236,34 @@ foreach column {west sum hold east} {
 }
 
 # DUMMY RING
-# West column and top row on vss, the rest of the east column on vssa. The bottom units
-# under the sum and hold columns are shorted onto sum and hold, so the two spines pass
-# through them.
+# West column on vss, east column on vssa. The bottom units under the sum and hold columns
+# are shorted onto sum and hold, so the two spines pass through them.
 for {set row 0} {$row <= 6} {incr row} {
     cap_tie west $row
-    if {$row > 0} { cap_tie east $row; cap_join_rows west [expr {$row-1}] $row }
-    if {$row > 1} { cap_join_rows east [expr {$row-1}] $row }
+    cap_tie east $row
+    if {$row > 0} { cap_join_rows west [expr {$row-1}] $row; cap_join_rows east [expr {$row-1}] $row }
 }
-foreach column {sum hold east} { cap_tie $column 0 }
-cap_join_columns west sum 0
-cap_join_columns sum hold 0
-cap_join_columns hold east 0
 cap_tie sum 6
 cap_tie hold 6
 
-# SECOND STAGE'S HELD CAPACITOR (row 1, bottoms on vss through the top row)
-cap_join_rows sum 0 1
-cap_join_rows hold 0 1
+# BAND-LIMITING CAPACITOR (row 0, first over vdd)
+# first leaves over the top of the array and comes down the east lane in met4. vdd comes
+# down in met5 over the west dummies, apart from the Cramp link.
+set band_y [cap_y 0]
+cap_join_columns sum hold 0
+rect m4 14.0 [expr {$band_y-0.5}] 17.0 [expr {$band_y+0.5}]
+rect m4 20.2 $band_y 20.8 [expr {$band_y+3.7}]
+rect m4 20.2 [expr {$band_y+3.1}] 23.8 [expr {$band_y+3.7}]
+rect m4 23.4 41.0 23.8 [expr {$band_y+3.7}]
+set band_pad [expr {[lindex [cap_strip sum] 0] + 0.24}]
+via4 $band_pad $band_y
+rect m5 0.9 [expr {$band_y-0.8}] [expr {$band_pad+0.71}] [expr {$band_y+0.8}]
+rect m5 0.9 44.1 2.5 [expr {$band_y+0.8}]
+via4 1.7 44.9
+
+# SECOND STAGE'S HELD CAPACITOR (row 1, bottoms on vss through the west column)
+cap_join_columns west sum 1
+cap_join_columns sum hold 1
 set held_y [cap_y 1]
 rect m4 14.0 [expr {$held_y-0.5}] 17.0 [expr {$held_y+0.5}]
 
@@ -275,16 +285,16 @@ foreach row {2 5} {
 rect m5 [expr {$ramp_x-0.8}] [expr {[cap_y 5]-0.8}] [expr {$ramp_x+0.8}] [expr {[cap_y 2]+0.8}]
 
 # ROWS (bottom of each row's diffusion) AND THE TRACKS OF THE CHANNELS BETWEEN THEM
-set row6 3.1;   set row5 8.3;   set row4 15.25; set row3 20.65; set row2 32.5; set row1 39.85
+set row6 3.1;   set row5 8.8;   set row4 15.75; set row3 21.15; set row2 33.0; set row1 40.35
 set rail 0.45
 array set track6 {a 1.1 b 1.6 c 2.1 d 2.6}
-array set track56 {a 5.9 b 6.35 c 7.05 d 7.5}
-array set track45 {a 10.7 b 11.2 c 11.7 d 12.2 vdd 12.7 e 13.25 f 13.75 g 14.25 h 14.75}
-array set track3 {a 17.15 b 17.65 c 18.15 tap 18.65 d 19.15 e 19.65 f 20.15}
-array set track2 {a 29.5 tap 30.0 b 30.5 c 31.0 d 31.5 e 32.0}
-array set track1 {a 37.35 tap 37.85 b 38.35 c 38.85 d 39.35}
-array set track0 {a 42.75 b 43.25 c 43.75}
-set deep_nwell_top 43.3
+array set track56 {a 5.9 b 6.35 c 6.8 d 7.5 e 7.95}
+array set track45 {a 11.2 b 11.7 c 12.2 d 12.7 vdd 13.2 e 13.75 f 14.25 g 14.75 h 15.25}
+array set track3 {a 17.65 b 18.15 c 18.65 tap 19.15 d 19.65 e 20.15 f 20.65}
+array set track2 {a 30.0 tap 30.5 b 31.0 c 31.5 d 32.0 e 32.5}
+array set track1 {a 37.85 tap 38.35 b 38.85 c 39.35 d 39.85}
+array set track0 {a 43.25 b 43.75 c 44.25}
+set deep_nwell_top 43.8
 set deep_nwell_bottom 5.9
 
 # ROW 1: INPUT PAIR AND THE NMOS HALVES OF THE T-SWITCHES (deep n-well, vssa)
@@ -345,6 +355,7 @@ device second_m7 pfet_01v8 1 0.5 1 16.9 $row5 bottom
 device m21 pfet_01v8 0.5 0.5 1 18.3 $row5 bottom
 device m23 pfet_01v8 0.5 0.5 1 19.7 $row5 bottom
 device m24 pfet_01v8_lvt 1.34 2 1 21.9 $row5 bottom
+device second_m12 pfet_01v8_lvt 2 2 1 25.0 $row5 bottom
 
 device pd_n nfet_01v8 0.5 0.5 1 2.0 $row6 top
 device pdb_n nfet_01v8 0.5 0.5 1 3.4 $row6 top
@@ -352,19 +363,20 @@ device az_n nfet_01v8 0.5 0.5 1 4.8 $row6 top
 device azb_n nfet_01v8 0.5 0.5 1 6.2 $row6 top
 device tie_n nfet_01v8 0.5 0.5 1 7.6 $row6 top
 device second_m5 nfet_01v8 0.5 0.5 1 9.0 $row6 top
-device second_m11 nfet_01v8_lvt 0.42 0.15 1 10.2 $row6 top 1
+device second_m11 nfet_01v8_lvt 0.42 0.15 1 22.5 $row6 top
 device second_m3 nfet_01v8_lvt 2 0.15 1 11.4 $row6 top 1
 device second_m9 nfet_01v8_lvt 2 0.15 1 12.6 $row6 top 1
 device second_m2 nfet_01v8 2 2 1 14.7 $row6 top
 device second_m8 nfet_01v8 0.5 0.5 1 16.9 $row6 top
 device second_m6 nfet_01v8 0.5 0.5 1 18.3 $row6 top
+device second_m13 nfet_01v8 2 2 1 25.0 $row6 top
 
 # WELLS AND TAPS
 # The deep n-well holds the first stage's p-well (vssa) and every PMOS; the ring's
 # n-well is widened over rows 4 and 5.
 box 0.4um ${deep_nwell_bottom}um 30.6um ${deep_nwell_top}um
 sky130::deep_nwell_draw
-rect nwell 0.0 [expr {$deep_nwell_bottom-0.4}] 31.0 16.9
+rect nwell 0.0 [expr {$deep_nwell_bottom-0.4}] 31.0 17.4
 
 tapstrip p 0.4 30.6 $rail
 rect m1 0.2 [expr {$rail-0.2}] 30.8 [expr {$rail+0.2}]
@@ -378,9 +390,9 @@ foreach y [list $track3(tap) $track2(tap) $track1(tap)] { tapstrip p 2.0 29.3 $y
 # POWER
 # vss: bottom rail and the row-6 sources; vdd: one track between rows 4 and 5 over an
 # n-tap strip; vssa: row-3 sources, the p-taps and the trunk from the east dummy column.
-foreach {name term} {pd_n s pdb_n s az_n s azb_n s tie_n s second_m5 s second_m2 s second_m8 s second_m6 s} { sd_rail $name $term }
+foreach {name term} {pd_n s pdb_n s az_n s azb_n s tie_n s second_m5 s second_m2 s second_m8 s second_m6 s second_m13 s} { sd_rail $name $term }
 m2 $track45(vdd) 0.4 30.6
-foreach {name term} {pd_p s pdb_p s az_p s azb_p s tie_p s second_m1 s second_m7 s m21 s m23 s m24 d
+foreach {name term} {pd_p s pdb_p s az_p s azb_p s tie_p s second_m1 s second_m7 s m21 s m23 s m24 d second_m12 s
                      m3a s m4a s m4b s m3b s} {
     sd_track $name $term $track45(vdd)
     foreach xs [strips $name $term] {
@@ -391,7 +403,7 @@ foreach x {0.37 30.63} {
     rect li [expr {$x-0.085}] [expr {$track45(vdd)-0.2}] [expr {$x+0.085}] [expr {$track45(vdd)+0.2}]
     tap_stack $x $track45(vdd)
 }
-m3 29.1 $track3(d) 45.3
+m3 29.1 $track3(d) [expr {[cap_y 6]-2.6}]
 m2 $track3(d) 9.145 29.1
 via2 29.1 $track3(d)
 tap_stack 28.6 $track3(tap)
@@ -399,7 +411,7 @@ m2 $track3(d) 28.6 29.1
 tap_stack 29.1 $track2(tap) 1
 tap_stack 29.1 $track1(tap) 1
 foreach {name term} {m6 s m26 s m8 s m10 s m22 s tail_dummy_w s tail_dummy_e d} { sd_track $name $term $track3(d) }
-m3 0.6 $rail 45.3
+m3 0.6 $rail [expr {[cap_y 6]-2.6}]
 via2 0.6 $rail
 via1 0.6 $rail
 
@@ -450,7 +462,7 @@ m2 $track1(d) 23.32 24.7
 
 # BETWEEN ROWS 2 AND 3: DRAINS AND SOURCES OF ROW 2, GATES OF ROW 3
 foreach name {m6 m26 m8 m10} { gate_track $name $track2(a) }
-m2 $track2(a) 9.98 30.8
+m2 $track2(a) 11.0 30.8
 foreach {name term} {m5 s m7 s m9 s} { sd_track $name $term $track2(b) }
 m2 $track2(b) 12.2 18.8
 sd_track m25 s $track2(c)
@@ -517,16 +529,16 @@ via1 18.3 $track56(b)
 gate_track second_m5 $track56(b)
 m2 $track56(b) 3.005 26.6
 gate_track second_m11 $track56(c)
-m2 $track56(c) 7.205 10.2
-gate_track second_m2 $track56(c) -0.5
-m2 $track56(c) 11.9 14.2
-gate_track second_m1 $track56(c) 0.6
-m2 $track56(c) 15.3 20.705
-via1 6.2 $track56(d)
-foreach name {second_m4 second_m10} { gate_track $name $track56(d) }
-m2 $track56(d) 4.405 12.6
-gate_track m23 $track56(d)
-m2 $track56(d) 17.905 19.7
+m2 $track56(c) 7.205 22.5
+gate_track second_m2 $track56(d) -0.5
+m2 $track56(d) 11.9 14.2
+gate_track second_m1 $track56(d) 0.6
+m2 $track56(d) 15.3 20.705
+via1 6.2 $track56(e)
+foreach name {second_m4 second_m10} { gate_track $name $track56(e) }
+m2 $track56(e) 4.405 12.6
+gate_track m23 $track56(e)
+m2 $track56(e) 17.905 19.7
 
 # BELOW ROW 6: ITS DRAINS AND SOURCES
 foreach {name term} {pd_n d pdb_n d az_n d azb_n d tie_n d second_m11 s second_m8 d} { sd_track $name $term $track6(a) }
@@ -535,22 +547,31 @@ m2 $track6(b) 11.62 17.905
 foreach {name term} {second_m5 d second_m9 s} { sd_track $name $term $track6(c) }
 m2 $track6(c) 8.605 12.38
 foreach {name term} {second_m11 d second_m3 s second_m9 d} { sd_track $name $term $track6(d) }
-m2 $track6(d) 10.42 12.82
+m2 $track6(d) 10.7 22.28
+
+# HELD LEVEL REPLICA (M12 into the M13 diode, tied to the held side's T-switch by M11)
+sd_track second_m13 d $track6(a)
+m2 $track6(a) 22.72 24.4
+gate_track second_m13 $track56(a)
+m2 $track56(a) 24.4 25.0
+sd_track second_m12 d $track45(a)
+m2 $track45(a) 23.855 24.4
+gate_track second_m12 $track56(e)
+m2 $track56(e) 25.0 25.6
 
 # TRUNKS
 trunk 1.605 [list $track6(a) $track56(a) $track45(a)] ;# pd_bar
 trunk 3.005 [list $track6(a) $track56(b) $track45(a)] ;# pd_buffered
-trunk 4.405 [list $track6(a) $track56(d) $track45(a) $track3(b)] ;# az_bar
+trunk 4.405 [list $track6(a) $track56(e) $track45(a) $track3(b)] ;# az_bar
 trunk 5.805 [list $track6(a) $track56(a) $track45(a) $track3(c) $track0(a)] ;# az_buffered
 trunk 7.205 [list $track6(a) $track56(c) $track45(a)] ;# tie
-trunk 9.98 [list $track6(a) $track2(a)] ;# vtail
 trunk 10.7 [list $track45(e) $track2(d)] ;# quiet
 trunk 10.7 [list $track6(d) $track45(d)] ;# held_mid
-trunk 11.9 [list $track6(c) $track56(c) $track45(c)] ;# held
+trunk 11.9 [list $track6(c) $track56(d) $track45(c)] ;# held
 trunk 13.555 [list $track6(b) $track56(a) $track45(b)] ;# amp
 trunk 16.505 [list $track6(a) $track45(a)] ;# out
-trunk 17.905 [list $track56(d) $track45(a) $track3(f)] ;# pdb
-trunk 20.705 [list $track56(c) $track45(a) $track45(g) $track1(c)] ;# first
+trunk 17.905 [list $track56(e) $track45(a) $track3(f)] ;# pdb
+trunk 20.705 [list $track56(d) $track45(a) $track45(g) $track1(c)] ;# first
 trunk 26.6 [list $track56(b) [gate_y m22]] ;# pd_buffered to M22
 trunk 2.3 [list $track45(g) $track1(c)] ;# fb
 trunk 7.2 [list $track45(f) $track1(d)] ;# fb_mid
@@ -560,6 +581,8 @@ trunk 28.3 [list $track45(g) $track1(c) $track0(c)] ;# hold
 trunk 13.0 [list $track3(e) $track2(b)] ;# tail_mid
 trunk 14.4 [list $track3(f) $track2(c)] ;# replica_mid
 trunk 11.9 [list $track2(e) $track1(d)] ;# tail
+trunk 24.4 [list $track6(a) $track56(a) $track45(a)] ;# held_ref
+trunk 25.6 [list $track56(e) $track45(e)] ;# quiet to M12
 
 # SPINES FROM THE CAPACITOR ARRAY
 # held comes down the middle in met4 and turns onto its trunk above row 5.
@@ -568,6 +591,12 @@ m4 18.77 [expr {$track0(c)-0.25}] [cap_y 2] 1.2
 m4 15.5 [expr {$track45(c)-0.3}] $held_y 0.6
 rect m4 11.65 [expr {$track45(c)-0.3}] 15.8 [expr {$track45(c)+0.3}]
 via3 11.9 $track45(c)
+m4 1.7 [expr {$track45(vdd)-0.3}] 44.9 0.6
+via3 1.7 $track45(vdd)
+via2 1.7 $track45(vdd)
+rect m4 20.405 40.7 23.8 41.3
+m4 20.705 [expr {$track1(c)-0.3}] 41.3 0.6
+via3 20.705 $track1(c)
 
 # PORT LABELS
 pin_label col metal4 [expr {[lindex [cap_strip sum] 0]+0.24}] [cap_y 3]

@@ -1,7 +1,8 @@
 # Comparator layout
 
 `layout/comparator.tcl` draws the comparator of `spice/comparator.spice` (both stages, the
-control buffers, Cpix, Cramp, Chold and the second stage's held capacitor) in Magic. Every
+control buffers, Cpix, Cramp, Chold, the band-limiting capacitor on the first stage's output
+and the second stage's held capacitor) in Magic. Every
 transistor and capacitor is a cell of the PDK's own generators, placed one instance per
 device, and the script draws the wells, taps and wiring itself. `make layout` writes
 `build/layout/comparator.gds`, and `make layout-png` renders `doc/comparator.png` from it with
@@ -9,18 +10,18 @@ KLayout.
 
 ![Drawn comparator](../doc/comparator.png)
 
-The cell is 31.0 um wide and 89.6 um tall. The capacitor array takes the top 45 um and the
+The cell is 31.0 um wide and 91.1 um tall. The capacitor array takes the top 46 um and the
 transistors the bottom 45 um.
 
 ## Capacitor array
 
-All ten capacitors are 50 fF units (cap_mim_m3_1, W = L = 5), each its own instance, in an
-array of four columns and seven rows. The outer columns and the top and bottom rows are
-dummies.
+All twelve capacitors are 50 fF units (cap_mim_m3_1, W = L = 5), each its own instance, in an
+array of four columns and seven rows. The outer columns and the bottom row are dummies, and
+the band-limiting units close the ring at the top.
 
 | Row | West | Sum column | Hold column | East |
 |---|---|---|---|---|
-| 0 | dummy, vss | dummy, vss | dummy, vss | dummy, vss |
+| 0 | dummy, vss | band limit | band limit | dummy, vssa |
 | 1 | dummy, vss | held gate | held gate | dummy, vssa |
 | 2 | dummy, vss | Cramp | Chold | dummy, vssa |
 | 3 | dummy, vss | Cpix | Chold | dummy, vssa |
@@ -30,8 +31,10 @@ dummies.
 
 - Cpix and Cramp share one centroid in the sum column (R P P R), and Chold sits beside them on
   the same rows.
-- Top plates are on sum, hold and the held gate. Bottom plates of one net are joined in met3.
-  The dummies' two plates are shorted, so LVS drops them.
+- Top plates are on sum, hold, first and the held gate. Bottom plates of one net are joined
+  in met3. The dummies' two plates are shorted, so LVS drops them.
+- first leaves over the top of the array and comes down the east lane in met4, and the band
+  limit's vdd comes down in met5 over the west dummies.
 - The two Cramp units are joined in met5 over the west dummies. Over the lane beside the sum
   plates the link adds 0.56 fF from ramp to sum that Cpix does not see, a 0.5% error in the
   coupling ratio. As drawn, col to sum and ramp to sum extract at 6.04 fF each.
@@ -50,8 +53,8 @@ is on the substrate (vss).
 | 2 | tail cascodes M5, M7, M9 and the replica's M25 (two fingers each) between dummies | p-well, vssa |
 | 3 | tail sources M6, M8, M10 and the replica's M26 between dummies, and M22 | p-well, vssa |
 | 4 | mirror (M3 and M4 in two halves each, A B B A, between dummies) and the PMOS halves of both T-switches | n-well, vdd |
-| 5 | control buffers' PMOS, second stage's PMOS, M21, M23, M24 | n-well, vdd |
-| 6 | control buffers' NMOS, second stage's NMOS | substrate, vss |
+| 5 | control buffers' PMOS, second stage's PMOS (with the replica M12), M21, M23, M24 | n-well, vdd |
+| 6 | control buffers' NMOS, second stage's NMOS (with the replica diode M13) | substrate, vss |
 
 - The fb side (M11 to M15) and the hold side (M16 to M20) of the T-switches mirror each other
   about the pair's axis, and sum and hold come down the array in mirrored met4 spines onto
@@ -59,7 +62,8 @@ is on the substrate (vss).
 - Halves and fingers are parallel copies of the schematic's devices, and LVS merges them, so
   no schematic changed.
 - Met1 runs vertically from the devices, met2 horizontally in the channels between rows, and
-  met3 vertically over the rows. Met4 carries the spines from the array.
+  met3 vertically over the rows. Met4 carries the spines from the array, and met5 only the
+  Cramp link and the band limit's vdd.
 
 ## Ports
 
@@ -76,16 +80,13 @@ is on the substrate (vss).
 | vss | met1 | bottom rail |
 | vssa | met3 | trunk at the east edge, down from the east dummies |
 
-Note that the second stage's quiet pin is tied to vtail at the comparator level, as in the
-schematic.
-
 ## Results
 
 `signoff run signoff/comparator.toml`, run on 2026-12-22, gave SIGNOFF PASS with
-comparator.area_um2 = 2778. DRC found no error in KLayout's deck or Magic's, LVS matched, and
+comparator.area_um2 = 2824. DRC found no error in KLayout's deck or Magic's, LVS matched, and
 LVS caught the planted fault (`tests/faults/no_deep_nwell.patch`) as vss and vssa shorted
-through the substrate. Its start-up row, on the comparator alone, read 272.8 ns at tt,
-299.6 ns at ss_cold and 242.7 ns at ff_hot (at most 1000 ns).
+through the substrate. Its start-up row, on the comparator alone, read 335.1 ns at tt,
+371.8 ns at ss_cold and 293.2 ns at ff_hot (at most 1000 ns).
 
 The column benches were run on 2026-12-22, one bench at one corner, with
 `signoff sim signoff/column.toml BENCH --corner CORNER`. The comparator is extracted and the
@@ -93,16 +94,18 @@ other blocks are schematics.
 
 | Bench | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| conversion | code (LSB) | 401 | 400 | 400 |
-| conversion | power_uw | 41.6 | 35.2 | 51.2 |
-| stability | phase_margin_deg | 98.6 | 98.5 | 98.8 |
-| startup | settle_ns | 272.8 | 299.6 | 242.7 |
-| wake | wake_us | | | 2.02 |
-| noise | noise_lsb | 0.455 | | |
+| conversion | code (LSB) | 400 | 400 | 399 |
+| conversion | power_uw | 44.2 | 37.6 | 52.4 |
+| small_step | error_lsb | | | -0.04 |
+| stability | phase_margin_deg | 96.1 | 96.3 | 97.0 |
+| startup | settle_ns | 335.1 | 371.8 | 293.2 |
 
-The area is 2.3 times the architecture's 20 um by 60 um. Most of the excess is the dummy ring
-(18 of the array's 28 units) at the pitch that the MIM spacing sets.
+The area is 2.4 times the architecture's 20 um by 60 um. Most of the excess is the dummy ring
+(16 of the array's 28 units) at the pitch that the MIM spacing sets.
 
-Not run on the extracted comparator: the whole `signoff run signoff/column.toml`, the offset
-and powerdown benches, wake at tt and ss_cold, noise at ss_cold and ff_hot, and the
-crossings.
+The noise bench gave no figure on the extracted comparator, since `benches/noise.sp` probes
+`xsecond.held` and `xsecond.amp` by their hierarchical names. With the flat names
+(`xsecond_held`, `xsecond_amp`) in a copy of the deck it read 0.352 LSB at tt.
+
+Not run on the extracted comparator: the whole `signoff run signoff/column.toml`, the offset,
+powerdown and wake benches, noise at ss_cold and ff_hot, and the crossings.
