@@ -76,10 +76,10 @@ pytest:
 # and its own signoff folder beside it, so runs of one bench at several corners can go in
 # parallel (make -j3). The tables in the document are rewritten after every run has finished,
 # and the target then fails if any run gave no figure.
-CROSSINGS_CONFIG ?= crossings/column_crossings.toml
+CROSSINGS_CONFIG ?= crossings/column_drawn_crossings.toml
 CROSSINGS_BENCHES ?= conversion powerdown noise stability startup
 CROSSINGS_CORNERS ?= ff_hot_low ss_hot_low ss_cold_passives_low ff_hot_passives_high
-FULLSCALE_CONFIG ?= crossings/column_crossings.toml
+FULLSCALE_CONFIG ?= crossings/column_drawn_crossings.toml
 FULLSCALE_CORNERS ?= tt ss_cold ff_hot
 CROSSINGS_DOC ?= doc/crossings.rst
 

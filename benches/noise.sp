@@ -32,7 +32,7 @@ lfix_sum fix_sum xcolumn.sum 1e9
 vfix_hold fix_hold 0 0
 lfix_hold fix_hold xcolumn.xcomparator.hold 1e9
 vfix_held fix_held 0 0
-lfix_held fix_held xcolumn.xcomparator.xsecond.held 1e9
+lfix_held fix_held xcolumn.xcomparator.xsecond_held 1e9
 
 * RAMP AT ITS IDLE LEVEL
 vramp_source ramp_source 0 dc 0.3 ac 1
@@ -51,7 +51,7 @@ let light_charge = 10e-15
 print light_charge pd_dark pd_lit col_dark col_signal > pixel_levels.txt
 meas tran sum_level find v(xcolumn.sum) at=2u
 meas tran hold_level find v(xcolumn.xcomparator.hold) at=2u
-meas tran held_level find v(xcolumn.xcomparator.xsecond.held) at=2u
+meas tran held_level find v(xcolumn.xcomparator.xsecond_held) at=2u
 alter vfix_sum dc=sum_level
 alter vfix_hold dc=hold_level
 alter vfix_held dc=held_level
@@ -60,7 +60,6 @@ noise v(xcolumn.xcomparator.first) vramp_source dec 50 100 10g 1
 setplot noise1
 wrdata noise_density.txt all
 op
-print v(xcolumn.sum) v(xcolumn.xcomparator.first) v(xcolumn.xcomparator.xsecond.amp)
 let ron_select = 1/@m.xcolumn.xpixel.xmselect.msky130_fd_pr__pfet_g5v0d10v5[gds]
 let ron_transfer_pulldown = 1/@m.xcolumn.xrow.xmtransfer_down.msky130_fd_pr__nfet_g5v0d10v5[gds]
 let ron_select_pulldown = 1/@m.xcolumn.xrow.xmselect_down.msky130_fd_pr__nfet_g5v0d10v5[gds]

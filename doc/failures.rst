@@ -93,3 +93,23 @@ With the operating point corrected the estimate read 0.69 LSB at ff_hot, with 0.
 each input device and 0.40 LSB of photodiode kT/C. Two 50 fF units on the first stage's output
 narrow the comparator's noise bandwidth, and the estimate reads 0.52 LSB at ff_hot. The added
 delay is the same in both counts.
+
+Ramp link coupling onto sum
+---------------------------
+
+The first drawing ran the link between the two Cramp units in met5 over the lane beside the
+sum plates. Extraction gave 0.56 fF more from ramp to sum than from col to sum, about 2 LSB at
+code 400, because the transfer is set by the ratio of the two couplings. The link now runs over
+the west dummy column, and both couplings extract at 6.04 fF. Moving the Cramp pad onto the
+contact strip to make room for a vdd line brought back 0.07 fF of the mismatch, so vdd comes down
+in met5 instead.
+
+Layout rule misses in the first drawing
+---------------------------------------
+
+Both DRC decks stopped the first drawings on a via pad 0.375 um from a dummy capacitor's top
+plate (met4 wide spacing, 0.4 um), on the gaps between separate met1 fingers that shorted the
+dummies (met1 spacing), on via2 and via3 stacks whose met3 landing was under the minimum area,
+and on gate stubs of two-finger devices that came within 0.075 um of the source strip. The pad
+moved 0.1 um, one met1 plate now shorts each dummy, the landings grew, and the stubs start at the
+contact edge.
