@@ -54,8 +54,8 @@ photodiode model leaks several nA at 125 C, so a dark row there is not dark.
 
 ## Use
 
-The project needs the machine's tools on the PATH: `ngspice`, `xschem`, `iverilog`, Python 3
-with NumPy and pytest, the SKY130 PDK under `$PDK_ROOT` (default `/opt/pdk`), and `signoff`, the
+The project needs the machine's tools on the PATH: `ngspice`, `xschem`, `iverilog`, `magic`,
+`netgen`, `klayout`, Python 3 with NumPy and pytest, the SKY130 PDK under `$PDK_ROOT` (default `/opt/pdk`), and `signoff`, the
 sign-off command that judges the benches against the specification's limits. Only a run whose
 last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that all that failed is listed in
 `signoff/pending`.
@@ -64,6 +64,10 @@ last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that all that failed
 |---|---|
 | `make convert` | builds the leaf netlists and the logic, and runs the typical conversion, printing its code |
 | `make test` | builds everything, runs pytest and `signoff run` on each configuration, and prints `signoff/pending` |
+| `make layout` | draws the comparator in Magic into `build/layout/comparator.gds` |
+| `make crossings` | outside CI: each block's shortest bench at the crossing corners, recorded in `doc/crossings.rst` |
+| `make fullscale` | outside CI: a 0.9 V step with the full 1152-code signal count at each corner, recorded there too |
+| `make layout-png` | redraws `doc/comparator.png` from the layout with KLayout |
 
 `.ci/run` installs what the tests use and calls `make test`.
 
@@ -73,8 +77,10 @@ last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that all that failed
 |---|---|
 | `xschem/` | analog leaf cells: row_driver, pixel, column_source, first_stage, second_stage, bias_generator |
 | `spice/` | the SPICE levels above them: comparator and column |
+| `layout/` | the comparator's Magic script and its picture's generator |
 | `rtl/` | counter, sequencer, their top, and the d_cosim wrapper, in SystemVerilog |
 | `benches/` | ngspice benches, their post scripts and the measurement code |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `signoff/` | the sign-off configurations of the column and the drawn comparator, the locked limits and the pending list |
+| `crossings/` | configurations of the crossing and full-scale runs, kept out of CI, and their table generator |
 | `tests/` | pytest cases of the measurement code, and planted faults |
-| `doc/` | design review and design failures |
+| `doc/` | design review, design failures, crossings and full-scale record, the comparator's picture |
