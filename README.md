@@ -31,26 +31,38 @@ hold or the second stage's held gate between the two trips, even at 125 C.
 
 ## Results
 
-Figures from `signoff sim signoff/column.toml BENCH --corner CORNER`, one bench at one corner, run
-on 2026-12-22 on the schematic netlists (no layout is drawn yet). The whole `signoff run` is what
-CI judges; its spec/table.md replaces this table once a full run is recorded here. Rows not met
-are in `signoff/pending`.
+Figures from the whole `signoff run` of `signoff/column.toml` and `signoff/comparator.toml` that
+`make test` made in a clean clone of commit fe2b521 on 2026-12-22 (their spec/table.md and
+spec/values.csv). The comparator is simulated from its drawn and extracted layout (Magic,
+capacitance only); the row driver, pixel, column sink and bias generator from their schematics,
+which is why signoff labels each row "on the schematic". Rows not built yet are in
+`signoff/pending`.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
 | code400_typical (conversion.code) | 397 to 403 LSB, tt | 400 | | | met |
-| code400 (conversion.code) | 397 to 403 LSB | 400 | 400 | 409 | missed at ff_hot, pending |
-| active_power (conversion.power_uw) | at most 70 uW | 39.9 | 33.6 | 49.0 | met |
-| column_offset (offset.offset_mv, sigma of 30) | at most 0.5 mV | 0.139 | | | met |
-| noise (noise.noise_lsb, .noise estimate) | at most 0.6 LSB | 0.497 | 0.408 | 0.662 | missed at ff_hot, pending |
-| wake (wake.wake_us) | at most 5 us | 2.02 | 2.02 | no figure | pending at ff_hot |
-| powerdown_current (powerdown.ipd_na) | at most 200 nA, ff_hot | 3.27 | | 32.1 | met |
-| autozero_stability (stability.phase_margin_deg) | at least 60 deg | 99.2 | 98.9 | 99.6 | met |
-| second_stage_startup (startup.settle_ns) | at most 1000 ns | 236 | 261 | 212 | met |
-| exposure_kept (own row, conversion.code) | 397 to 403 LSB, tt | 400 | | | met |
+| code400 (conversion.code) | 397 to 403 LSB | 400 | 400 | 399 | met |
+| small_step, own row (100 mV step, code less step) | -3 to 3 LSB, ff_hot | | | -0.04 | met |
+| exposure_kept, own row (conversion.code) | 397 to 403 LSB, tt | 400 | | | met |
+| active_power (conversion.power_uw) | at most 70 uW, tt | 44.2 | | | met |
+| column_offset (sigma of 30 samples) | at most 0.5 mV | 0.0177 | | | met |
+| column_offset_stretch | at most 0.29 mV | 0.0177 | | | met (stretch) |
+| raw_comparator_offset (sigma of 30 samples) | printed | 1.20 | | | measured |
+| noise (.noise estimate) | at most 0.6 LSB | 0.352 | 0.294 | 0.444 | met |
+| wake | at most 5 us | 2.02 | 2.02 | 2.02 | met |
+| powerdown_current | at most 200 nA, ff_hot | | | 22.2 | met |
+| autozero_stability | at least 60 deg | 96.1 | 96.3 | 97.0 | met |
+| second_stage_startup (in the column) | at most 1000 ns | 335 | 372 | 293 | met |
+| second_stage_startup (comparator alone, extracted) | at most 1000 ns | 335 | 372 | 293 | met |
+| inl, model_agreement, logic_bench, logic_reset, flow rows | | | | | not built, pending |
 
-The wake bench's dark row after a 400 mV row reads lag_lsb = 20 at tt; at ff_hot the kit's
-photodiode model leaks several nA at 125 C, so a dark row there is not dark.
+The drawn comparator passes both DRC decks and LVS (`signoff/comparator.toml`: SIGNOFF PASS),
+and its planted fault (the deep n-well left out) is caught by LVS. comparator.area_um2 is 2824
+(31.0 um by 91.1 um). The column's configuration ends SIGNOFF OPEN, with only the unbuilt rows
+open. The crossing corners and a 0.9 V full-scale step, run outside CI, are recorded in
+`doc/crossings.rst`.
+
+![Drawn comparator](doc/comparator.png)
 
 ## Use
 
