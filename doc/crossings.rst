@@ -6,8 +6,7 @@ passives (ss_cold), and fast devices with the hot end, the high supplies and low
 (ff_hot). The specification's ranges allow other pairings, and the corners only count as closed
 once each block's shortest bench has run at those crossings too (Specification, paragraph on
 closing the corners). We run them here, outside CI, together with a full-scale conversion that the
-576-code conversion bench cannot show (Design review of the plan, Review of the first whole
-column, finding 18).
+576-code conversion bench cannot show (Design review, First whole column, case 18).
 
 Corners
 -------
@@ -75,7 +74,7 @@ Variable               Default                                    Use
 ``CROSSINGS_DOC``      ``doc/crossings.rst``                      document whose tables are rewritten
 =====================  =========================================  =============================================
 
-The tables are generated and must not be edited by hand. Each sits between ``.. begin NAME.TARGET``
+The tables are generated and are never edited in place. Each sits between ``.. begin NAME.TARGET``
 and ``.. end NAME.TARGET`` comments, and a run on another configuration (for example the extracted
 comparator with its own start-up bench) gets a block of its own, appended at the end of this
 document if it has no place yet, so both records are kept.
