@@ -113,3 +113,21 @@ dummies (met1 spacing), on via2 and via3 stacks whose met3 landing was under the
 and on gate stubs of two-finger devices that came within 0.075 um of the source strip. The pad
 moved 0.1 um, one met1 plate now shorts each dummy, the landings grew, and the stubs start at the
 contact edge.
+
+Kit photodiode leaking at 125 C
+-------------------------------
+
+The bench photodiode was the kit's n-well diode, whose model leaks about 1 nA at 125 C. At ff_hot
+a dark row was not dark (the wake run's dark row read 427 after a 400 mV row), and the leak
+inflated the pixel gain that the noise bench measures, and with it the kT/C terms. The bench
+photodiode is now a 30 fF MIM capacitor that the light pulse discharges, as a pinned photodiode
+holds its charge. The dark row after a 400 mV row now reads 19 at tt and 25 at ff_hot.
+
+Dark step of the threshold-limited transfer
+-------------------------------------------
+
+With the charge-source photodiode the conversion bench prints a dark step of 14 to 24 mV. The
+shutter's transfer pulse leaves the photodiode still draining weakly through the transfer gate,
+and the read's transfer pulse lifts it further, so the floating diffusion falls with no light.
+It is most of the wake run's lag figure too. It is printed (dark_mv) and not yet reduced; a longer
+shutter transfer pulse shortens it only with the logarithm of its length.
