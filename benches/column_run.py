@@ -46,8 +46,21 @@ def level_text(level):
     return "{vdd}" if level else "0"
 
 
-def write_deck(corner, name, stimulus, charge_fc, light_at, stop, probes=()):
+BENCH_LOGIC = "column_logic_bench.vvp"
+FULL_LOGIC = "column_logic.vvp"
+
+
+def full_logic(text):
+    """The column's logic deck with the full 576-cycle signal count in place of the bench build."""
+    if text.count(BENCH_LOGIC) != 1:
+        raise MeasureError(f"the logic deck names {BENCH_LOGIC} {text.count(BENCH_LOGIC)} times, not once")
+    return text.replace(BENCH_LOGIC, FULL_LOGIC)
+
+
+def write_deck(corner, name, stimulus, charge_fc, light_at, stop, probes=(), full_count=False):
     logic = (ROOT / "benches" / "column_logic.spice").read_text().replace("$ROOT", str(ROOT))
+    if full_count:
+        logic = full_logic(logic)
     (corner.directory / "column_logic.spice").write_text(logic)
     waves = f"{name}.txt"
     names = " ".join(WAVE_NAMES + list(probes))
@@ -86,8 +99,8 @@ def run_ngspice(deck):
                            + "; ".join(errors[:3]))
 
 
-def simulate(corner, name, stimulus, charge_fc, light_at, stop, probes=()):
-    deck, waves = write_deck(corner, name, stimulus, charge_fc, light_at, stop, probes)
+def simulate(corner, name, stimulus, charge_fc, light_at, stop, probes=(), full_count=False):
+    deck, waves = write_deck(corner, name, stimulus, charge_fc, light_at, stop, probes, full_count)
     run_ngspice(deck)
     return read_waves(waves, WAVE_NAMES + list(probes))
 
@@ -158,18 +171,18 @@ def settle_step(run, tried, target, tolerance=STEP_TOLERANCE_MV, limit=3):
 
 
 def set_step(corner, name, stimulus, light_at, partial_stop, full_stop, first_fc, row_after,
-             probes=(), target=STEP_TARGET_MV):
+             probes=(), target=STEP_TARGET_MV, full_count=False):
     """Search the charge on runs that end after the hold step, then run the whole read.
 
     Returns the full run's waveforms, its row times, the charge and the runs made. probes are
-    further vectors saved in the full run.
+    further vectors saved in the full run; full_count runs the full build of the logic.
     """
     def partial_step(charge_fc):
         return partial_step_mv(corner, f"{name}_search", stimulus, charge_fc, light_at,
                                partial_stop, row_after)
 
     def full_run(charge_fc):
-        waves = simulate(corner, name, stimulus, charge_fc, light_at, full_stop, probes)
+        waves = simulate(corner, name, stimulus, charge_fc, light_at, full_stop, probes, full_count)
         times = row_times(waves, corner.vdd, row_after)
         return column_step_mv(waves, times), (waves, times)
 

@@ -25,8 +25,8 @@ xcontrols az pd az_buffered az_bar tie pd_buffered vdd vss comparator_controls
 
 .ends comparator
 
-* tie rises one inverter after az_buffered falls, so the T-switches' middle nodes are tied to
-* the quiet level only once both halves of each switch are off.
+* tie rises one inverter after az_buffered falls, so the held gate's T-switch ties its middle
+* node to the held level's replica only once both halves are off.
 .subckt comparator_controls az pd az_buffered az_bar tie pd_buffered vdd vss
 xaz_p az_bar az vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1

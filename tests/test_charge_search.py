@@ -55,3 +55,14 @@ def test_deck_saves_the_probes(tmp_path):
     assert waves == tmp_path / "wake.txt"
     deck, _ = write_deck(corner, "conversion", "", 20.0, 2.9e-6, 1e-5)
     assert "v(xcolumn.vbias)" not in deck.read_text()
+
+
+def test_deck_takes_the_full_count_only_when_asked(tmp_path):
+    corner = SimpleNamespace(directory=tmp_path, header="header.spice", netlist="cells.spice")
+    write_deck(corner, "conversion", "", 20.0, 2.9e-6, 1e-5)
+    logic = (tmp_path / "column_logic.spice").read_text()
+    assert "column_logic_bench.vvp" in logic
+    write_deck(corner, "fullscale", "", 20.0, 2.9e-6, 1e-5, full_count=True)
+    logic = (tmp_path / "column_logic.spice").read_text()
+    assert "column_logic_bench.vvp" not in logic
+    assert "/column_logic.vvp" in logic

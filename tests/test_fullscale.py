@@ -1,8 +1,7 @@
 import pytest
 
 from column_measure import MeasureError
-from column_run import settle_step, step_slope
-from fullscale import BENCH_LOGIC, FULL_LOGIC, full_logic
+from column_run import BENCH_LOGIC, FULL_LOGIC, full_logic, settle_step, step_slope
 
 LOGIC = ('.model column_logic d_cosim simulation="ivlng" '
          'sim_args=["/work/build/logic/column_logic_bench.vvp"]\n')
