@@ -4,57 +4,69 @@ K {}
 V {}
 S {}
 E {}
-C {devices/iopin.sym} -400 0 0 0 {name=p_col lab=col}
-C {devices/ipin.sym} -400 40 0 0 {name=p_vbias lab=vbias}
-C {devices/ipin.sym} -400 80 0 0 {name=p_vcasc lab=vcasc}
-C {devices/iopin.sym} -400 120 0 0 {name=p_vss lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 0 0 0 {name=M1 L=2 W=4 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+C {devices/iopin.sym} 0 -100 0 1 {name=p_col lab=col}
+C {devices/ipin.sym} 60 140 0 0 {name=p_vbias lab=vbias}
+C {devices/ipin.sym} 60 -60 0 0 {name=p_vcasc lab=vcasc}
+C {devices/iopin.sym} 0 300 0 1 {name=p_vss lab=vss}
+N 0 -100 220 -100 {}
+N 0 300 220 300 {}
+N 60 -60 180 -60 {}
+N 60 140 180 140 {}
+C {devices/lab_wire.sym} 220 100 0 0 {name=l1 lab=mid}
+C {sky130_fd_pr/nfet3_g5v0d10v5.sym} 200 0 0 0 {name=M1 L=2 W=4 body=vss nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=col}
-C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=vcasc}
-C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=mid}
-C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
-T {cascode unit, matches the bias copy} 90 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 300 0 0 {name=M2 L=4 W=2 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/nfet3_g5v0d10v5.sym} 200 200 0 0 {name=M2 L=4 W=2 body=vss nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 20 270 0 1 {name=l5 lab=mid}
-C {devices/lab_pin.sym} -20 300 0 0 {name=l6 lab=vbias}
-C {devices/lab_pin.sym} 20 330 0 1 {name=l7 lab=vss}
-C {devices/lab_pin.sym} 20 300 0 1 {name=l8 lab=vss}
-T {bottom unit, 1 uA each, four for 4 uA} 90 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 0 0 0 {name=M3 L=2 W=4 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+N 220 -100 220 -30 {}
+N 180 -60 180 0 {}
+N 220 30 220 100 {}
+N 220 100 220 170 {}
+N 180 140 180 200 {}
+N 220 230 220 300 {}
+N 220 -100 420 -100 {}
+N 180 -60 380 -60 {}
+N 220 100 420 100 {}
+N 180 140 380 140 {}
+N 220 300 420 300 {}
+C {sky130_fd_pr/nfet3_g5v0d10v5.sym} 400 0 0 0 {name=M3 L=2 W=4 body=vss nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 420 -30 0 1 {name=l9 lab=col}
-C {devices/lab_pin.sym} 380 0 0 0 {name=l10 lab=vcasc}
-C {devices/lab_pin.sym} 420 30 0 1 {name=l11 lab=mid}
-C {devices/lab_pin.sym} 420 0 0 1 {name=l12 lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 300 0 0 {name=M4 L=4 W=2 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/nfet3_g5v0d10v5.sym} 400 200 0 0 {name=M4 L=4 W=2 body=vss nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 420 270 0 1 {name=l13 lab=mid}
-C {devices/lab_pin.sym} 380 300 0 0 {name=l14 lab=vbias}
-C {devices/lab_pin.sym} 420 330 0 1 {name=l15 lab=vss}
-C {devices/lab_pin.sym} 420 300 0 1 {name=l16 lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 0 0 0 {name=M5 L=2 W=4 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+N 420 -100 420 -30 {}
+N 380 -60 380 0 {}
+N 420 30 420 100 {}
+N 420 100 420 170 {}
+N 380 140 380 200 {}
+N 420 230 420 300 {}
+N 420 -100 620 -100 {}
+N 380 -60 580 -60 {}
+N 420 100 620 100 {}
+N 380 140 580 140 {}
+N 420 300 620 300 {}
+C {sky130_fd_pr/nfet3_g5v0d10v5.sym} 600 0 0 0 {name=M5 L=2 W=4 body=vss nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 820 -30 0 1 {name=l17 lab=col}
-C {devices/lab_pin.sym} 780 0 0 0 {name=l18 lab=vcasc}
-C {devices/lab_pin.sym} 820 30 0 1 {name=l19 lab=mid}
-C {devices/lab_pin.sym} 820 0 0 1 {name=l20 lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 300 0 0 {name=M6 L=4 W=2 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/nfet3_g5v0d10v5.sym} 600 200 0 0 {name=M6 L=4 W=2 body=vss nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 820 270 0 1 {name=l21 lab=mid}
-C {devices/lab_pin.sym} 780 300 0 0 {name=l22 lab=vbias}
-C {devices/lab_pin.sym} 820 330 0 1 {name=l23 lab=vss}
-C {devices/lab_pin.sym} 820 300 0 1 {name=l24 lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 0 0 0 {name=M7 L=2 W=4 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+N 620 -100 620 -30 {}
+N 580 -60 580 0 {}
+N 620 30 620 100 {}
+N 620 100 620 170 {}
+N 580 140 580 200 {}
+N 620 230 620 300 {}
+N 620 -100 820 -100 {}
+N 580 -60 780 -60 {}
+N 620 100 820 100 {}
+N 580 140 780 140 {}
+N 620 300 820 300 {}
+C {sky130_fd_pr/nfet3_g5v0d10v5.sym} 800 0 0 0 {name=M7 L=2 W=4 body=vss nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1220 -30 0 1 {name=l25 lab=col}
-C {devices/lab_pin.sym} 1180 0 0 0 {name=l26 lab=vcasc}
-C {devices/lab_pin.sym} 1220 30 0 1 {name=l27 lab=mid}
-C {devices/lab_pin.sym} 1220 0 0 1 {name=l28 lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 300 0 0 {name=M8 L=4 W=2 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/nfet3_g5v0d10v5.sym} 800 200 0 0 {name=M8 L=4 W=2 body=vss nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1220 270 0 1 {name=l29 lab=mid}
-C {devices/lab_pin.sym} 1180 300 0 0 {name=l30 lab=vbias}
-C {devices/lab_pin.sym} 1220 330 0 1 {name=l31 lab=vss}
-C {devices/lab_pin.sym} 1220 300 0 1 {name=l32 lab=vss}
+N 820 -100 820 -30 {}
+N 780 -60 780 0 {}
+N 820 30 820 100 {}
+N 820 100 820 170 {}
+N 780 140 780 200 {}
+N 820 230 820 300 {}
+T {cascode unit, matches the bias copy} 960 -50 0 0 0.2 0.2 {}
+T {bottom unit, 1 uA each, four for 4 uA} 960 150 0 0 0.2 0.2 {}
