@@ -8,7 +8,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 RTL := rtl/counter.sv rtl/sequencer.sv rtl/column_logic.sv rtl/column_logic_cosim.sv
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all netlists logic layout layout-png convert test pytest clean crossings fullscale
+.PHONY: all netlists logic layout layout-png convert test pytest clean crossings fullscale datasheet
 
 all: netlists logic
 
@@ -110,6 +110,26 @@ $(CROSSINGS_RUNS) $(FULLSCALE_RUNS): build/crossings/%.log: all layout
 	status=$$?; \
 	{ echo "finished: $$(date '+%Y-%m-%d %H:%M')"; echo "exit: $$status"; } >> $@.part; \
 	mv $@.part $@
+
+# DATASHEET
+# Plots from the folder of a whole `signoff run` (make test leaves it in build/signoff/column),
+# and the schematics of the comparator's two stages. Needs matplotlib, rsvg-convert and
+# ImageMagick, which CI does not install.
+DATASHEET_RUN ?= build/signoff/column
+SCHEMATIC_PNGS := doc/first_stage.png doc/second_stage.png
+
+datasheet: $(SCHEMATIC_PNGS) layout-png
+	$(PYTHON) doc/plots.py --run $(DATASHEET_RUN) --power
+
+$(SCHEMATIC_PNGS): doc/%.png: xschem/%.sch
+	@mkdir -p build/doc $(HOME)/.xschem
+	printf '%s\n' "xschem load $(abspath $<)" "xschem zoom_full" "xschem zoom_out" "xschem print svg $(abspath build/doc/$*.svg)" \
+	  "xschem exit closewindow force" > build/doc/$*.tcl
+	xschem -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set dark_colorscheme 0' \
+	  --script build/doc/$*.tcl > build/doc/$*.log 2>&1
+	sed -i 's/Sans-Serif/DejaVu Sans/' build/doc/$*.svg
+	rsvg-convert -z 1.6 -b white build/doc/$*.svg -o build/doc/$*.png
+	convert build/doc/$*.png -fuzz 3% -trim +repage -bordercolor white -border 16 $@
 
 clean:
 	rm -rf build

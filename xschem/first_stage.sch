@@ -112,11 +112,11 @@ N 1400 -170 1560 -170 {}
 N 1400 -110 1480 -110 {}
 N 1480 -110 1560 -110 {}
 N 1480 -110 1480 -60 {}
-T {feedback T-switch, under 50 kohm at ss_cold} 1320 -240 0 0 0.2 0.2 {}
+T {feedback T-switch, under 50 kohm at ss_cold} 1320 -245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1540 -140 0 0 {name=M12 L=0.35 W=1 body=vdd nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1520 -140 0 0 {name=l5 lab=azb}
-T {pfet half, on near 0.87 V where the nfet is weak} 1600 -180 0 0 0.2 0.2 {}
+T {pfet half, on near 0.87 V where the nfet is weak} 1600 -245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet3_01v8_lvt.sym} 1380 -10 0 0 {name=M13 L=0.15 W=2 body=vssa nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1360 -10 0 0 {name=l6 lab=az}
@@ -139,7 +139,7 @@ N 1560 -110 1700 -110 {}
 N 1700 -50 1700 -30 {}
 C {devices/lab_pin.sym} 1700 -30 0 1 {name=l10 lab=quiet}
 T {pfet tie holds the middle node at the quiet level while az
-is low, and turns on as the nfet halves turn off} 1730 -130 0 0 0.2 0.2 {}
+is low, and turns on as the nfet halves turn off} 1730 -180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet3_01v8_lvt.sym} 160 -190 0 0 {name=M16 L=0.15 W=2 body=vssa nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 140 -190 0 0 {name=l11 lab=az}
