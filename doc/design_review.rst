@@ -166,6 +166,15 @@ those runs, not worked out on paper.
      - ``make fullscale`` converts a 0.9 V step with the full signal count at each corner,
        outside CI.
      - the full-scale run, recorded with the crossings
+   * - 19
+     - The leaf schematics were grids of devices joined only by net labels. They netlisted, but
+       the circuit could not be read from them.
+     - medium
+     - Each leaf is drawn as a circuit diagram: signal from left to right, supply rails at top and
+       bottom, devices joined by wires, the reason for each size beside its device. Only the
+       switch phases (az, azb, tie, pd) and the bodies are named rather than wired.
+     - the netlists of the redrawn leaves compared with the earlier ones, sorted line by line (equal
+       device for device); the datasheet's schematic figures
    * - 20
      - Once the comparator is drawn, sum and fb are one net inside it, so the stability bench's
        probe has nowhere to go; the start-up bench's ``.ic`` named inner nets hierarchically, and
