@@ -8,7 +8,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 RTL := rtl/counter.sv rtl/sequencer.sv rtl/column_logic.sv rtl/column_logic_cosim.sv
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all netlists logic layout layout-png convert test pytest clean crossings fullscale
+.PHONY: all netlists logic layout layout-png convert test pytest clean crossings fullscale flow
 
 all: netlists logic
 
@@ -51,6 +51,13 @@ build/layout/comparator.gds: layout/comparator.tcl
 
 layout-png: build/layout/comparator.gds
 	$(PYTHON_EXE) layout/comparator_png.py $< doc/comparator.png
+
+# LOGIC FLOW
+# Outside CI, whose flow bench makes the same run in its own folder. The flow's make does not
+# see changes to flow/config.mk, so every run starts from an empty folder.
+flow:
+	rm -rf build/flow
+	flow/run.sh build/flow
 
 # MAIN JOB
 convert: all layout
