@@ -131,3 +131,14 @@ shutter's transfer pulse leaves the photodiode still draining weakly through the
 and the read's transfer pulse lifts it further, so the floating diffusion falls with no light.
 It is most of the wake run's lag figure too. It is printed (dark_mv) and not yet reduced; a longer
 shutter transfer pulse shortens it only with the logarithm of its length.
+
+Chattering comparator counted twice
+-----------------------------------
+
+A comparator that crosses its trip, falls back for an edge or two and trips again was counted
+again on its way back up. The logic bench found this on the counter driven directly: comp high
+for 3 edges, low for 1 and high for 3 more read 5 (6 with a 2-edge dip), because a low sample in
+the middle of a count moved the later samples onto the other edge type. Transient simulation
+carries no noise, so the column benches never showed it. The counter now ends a count at the
+first edge that sees comp low, one flag for each clock edge, cleared when the count window
+closes, and the logic bench converts such chatter in both directions and both parities.

@@ -19,15 +19,24 @@ module counter (
   logic       open;          // en seen on the last falling edge
   logic       up;            // direction of the current count
   logic       late;          // samples are applied two edges on
+  logic       stop_rise;     // comp seen low in this count, rising edges
+  logic       stop_fall;     // comp seen low in this count, falling edges
 
   logic [10:0] count;
   logic        active;
   logic        rise_turn;
   logic        rise_step;
   logic        fall_step;
+  logic        window;
 
   assign count  = {upper, half ^ upper[0]};
-  assign active = comp & en & ~hld;
+  assign window = en & ~hld;
+
+  // TRIP LATCH
+  // A count ends at the first edge that sees comp low. A comparator that chatters about its
+  // trip would otherwise be counted again on its way back up, and its code would depend on the
+  // parity at which the chatter lands.
+  assign active = comp & window & ~stop_rise & ~stop_fall;
 
   // EDGE ASSIGNMENT
   // A rising edge only toggles the LSB and a falling edge only steps bits 10 to 1,
@@ -54,8 +63,10 @@ module counter (
     if (cnt_rst) begin
       half        <= 1'b0;
       rise_sample <= 1'b0;
+      stop_rise   <= 1'b0;
     end else begin
       rise_sample <= active;
+      stop_rise   <= window & (stop_rise | ~comp);
       if (rise_step)
         half <= ~half;
     end
@@ -70,9 +81,11 @@ module counter (
       open        <= 1'b0;
       up          <= 1'b0;
       late        <= 1'b0;
+      stop_fall   <= 1'b0;
     end else begin
       fall_sample <= active;
-      open        <= en & ~hld;
+      stop_fall   <= window & (stop_fall | ~comp);
+      open        <= window;
       if (!open) begin
         up   <= ud;
         late <= count[0] ~^ ud;

@@ -285,23 +285,27 @@ module column_logic_tb;
 
   // COUNTER MODEL
   // A count runs while en is high and hld low, takes its direction from ud at its first edge,
-  // and steps once for each edge at which comp is high. The up count stops at 1023, and cnt_rst
-  // clears the count at once.
+  // and steps once for each edge at which comp is high, up to the first edge at which comp is
+  // low. The up count stops at 1023, and cnt_rst clears the count at once.
   int counter_model   = 0;
   bit counter_running = 1'b0;
   bit counter_up      = 1'b0;
+  bit counter_tripped = 1'b0;
 
   always @(posedge counter_rst) begin
     counter_model   = 0;
     counter_running = 1'b0;
+    counter_tripped = 1'b0;
   end
 
   always @(clk) begin
     bit running;
     running = counter_en === 1'b1 && counter_hld === 1'b0 && counter_rst === 1'b0;
     if (running && !counter_running) counter_up = counter_ud;
+    if (!running) counter_tripped = 1'b0;
     counter_running = running;
-    if (running && counter_comp === 1'b1) begin
+    if (running && counter_comp !== 1'b1) counter_tripped = 1'b1;
+    if (running && !counter_tripped) begin
       if (!counter_up) counter_model = counter_model - 1;
       else if (counter_model < FULL_SCALE) counter_model = counter_model + 1;
     end
@@ -334,6 +338,22 @@ module column_logic_tb;
     counter_comp <= 1'b0;
     while (!clk) @(clk);
     repeat (window_cycles) @(posedge clk);
+    counter_controls(1'b0, up, 1'b1, 1'b0);
+  endtask
+
+  // comp high, low for a few edges, high again and then low to the count's end
+  task automatic counter_chatter(input logic up, input int high_edges, input int low_edges,
+                                 input int again_edges);
+    counter_comp <= 1'b1;
+    counter_controls(1'b0, up, 1'b0, 1'b1);
+    repeat (high_edges) @(clk);
+    counter_comp <= 1'b0;
+    repeat (low_edges) @(clk);
+    counter_comp <= 1'b1;
+    repeat (again_edges) @(clk);
+    counter_comp <= 1'b0;
+    while (!clk) @(clk);
+    repeat (2) @(posedge clk);
     counter_controls(1'b0, up, 1'b1, 1'b0);
   endtask
 
@@ -584,6 +604,16 @@ module column_logic_tb;
     counter_check("3 down, 1026 up");
     counter_window(1'b1, 2, 1);
     counter_check("3 down, 1026 up, 2 up");
+
+    // a comparator that chatters at its trip is counted only up to its first low edge
+    for (int up = 0; up <= 1; up++)
+      for (int high_edges = 3; high_edges <= 4; high_edges++)
+        for (int low_edges = 1; low_edges <= 2; low_edges++) begin
+          counter_clear();
+          counter_chatter(1'(up), high_edges, low_edges, 3);
+          counter_check($sformatf("%s count, comp high %0d edges, low %0d, high 3 more",
+                                  up ? "up" : "down", high_edges, low_edges));
+        end
 
     // all controls at once
     counter_clear();
