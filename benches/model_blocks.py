@@ -42,9 +42,13 @@ TRIP_MARGIN_V = 0.25
 
 
 # DECK PIECES
+# Operating points start with gmin stepping, because a direct Newton start can throw the log-cosh
+# charge of a kit varactor out of range, which ngspice reports as an error.
+OPTIONS = ".options noopiter"
+
 
 def includes(corner):
-    return f".include {corner.header}\n.include {corner.netlist}\n"
+    return f".include {corner.header}\n.include {corner.netlist}\n{OPTIONS}\n"
 
 
 REFERENCE = """* SUPPLIES AND REFERENCE
@@ -129,40 +133,42 @@ wrdata {name}.txt {names}
 
 
 def pixel_sweep_deck(corner):
-    """DC sweep of the floating diffusion, forced through a kit resistor, in the whole column."""
+    """DC sweep of the floating diffusion, forced through a kit resistor, on the column's pixel side.
+
+    The row driver, pixel, sink and bias generator are wired as in the column. The comparator is
+    left out, since at DC its input is a capacitor.
+    """
     return f"""Pixel transfer for the column model
 {includes(corner)}
-.include {ROOT}/spice/column.spice
-.param charge_fc=0 t_light=1u
-.include {ROOT}/benches/column_supplies.spice
+{REFERENCE}
+* PIXEL SIDE OF THE COLUMN
+xrow rst tx sel reset_gate transfer_gate select_gate vdd vdd5 vss row_driver
+xpixel reset_gate transfer_gate select_gate photodiode col vdd5 vss pixel
+xsink col vbias vcasc vss column_source
+xbias ibias pd vbias vcasc vtail vtailc vdd vdd5 vss bias_generator
+xphotodiode photodiode vss sky130_fd_pr__cap_mim_m3_1 W=3.7 L=3.7 MF=1
+ccolumn_line col 0 1.5p
 
-* CONTROLS: SELECTED, RESET AND TRANSFER OFF, COMPARATOR IN AUTOZERO
+* CONTROLS: SELECTED, RESET AND TRANSFER OFF
 vpd pd_source 0 0
-vaz az_source 0 {{vdd}}
 vrst rst_source 0 0
 vtx tx_source 0 0
 vsel sel_source 0 {{vdd}}
 rpd pd_source pd 1k
-raz az_source az 1k
 rrst rst_source rst 1k
 rtx tx_source tx 1k
 rsel sel_source sel 1k
-ccomp comp 0 5f
-
-* RAMP AT ITS IDLE LEVEL
-vramp ramp_source 0 {RAMP_IDLE}
-rramp ramp_source ramp 1k
 
 * FLOATING DIFFUSION
 vdiffusion diffusion_source 0 {{vdd5}}
-xrdiffusion diffusion_source xcolumn.xpixel.fd vss sky130_fd_pr__res_high_po_0p35 L=11
+xrdiffusion diffusion_source xpixel.fd vss sky130_fd_pr__res_high_po_0p35 L=11
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 dc vdiffusion {SWEEP_LOW_V} {corner.vdd5 + 0.1:.4f} 0.01
-wrdata pixel_sweep.txt v(xcolumn.xpixel.fd) v(col)
+wrdata pixel_sweep.txt v(xpixel.fd) v(col)
 .endc
 .end
 """
@@ -256,10 +262,10 @@ def in_parallel(jobs):
 
 def pixel_blocks(corner):
     run(corner, "pixel_sweep", pixel_sweep_deck(corner))
-    sweep = read_waves(corner.directory / "pixel_sweep.txt",
-                       ["v(xcolumn.xpixel.fd)", "v(col)"], scale="v-sweep")
+    sweep = read_waves(corner.directory / "pixel_sweep.txt", ["v(xpixel.fd)", "v(col)"],
+                       scale="v-sweep")
     gain, curvature, range_mv, column_reset = pixel_transfer(
-        sweep["v(xcolumn.xpixel.fd)"], sweep["v(col)"], corner.vdd5, FULL_SCALE_V / 0.8)
+        sweep["v(xpixel.fd)"], sweep["v(col)"], corner.vdd5, FULL_SCALE_V / 0.8)
     return {"sf_gain": gain, "sf_curvature_per_v": curvature, "pixel_range_mv": range_mv,
             "sweep_reset_v": column_reset}
 
