@@ -5,7 +5,6 @@ import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from contextlib import contextmanager
-from pathlib import Path
 
 from column_measure import MeasureError, read_waves
 from column_run import ROOT, run_ngspice
@@ -14,8 +13,8 @@ from noise_post import comparator_noise, ktc_variance, pixel_transfer as noise_p
 from noise_post import read_levels, REPLACEABLE
 
 sys.path.insert(0, str(ROOT))
-from model.column_model import (FULL_SCALE, ColumnModel, ModelError, largest_magnitude,  # noqa: E402
-                                save_parameters)
+from model.column_model import (EDGE_PERIOD_S, FULL_SCALE, ColumnModel, ModelError,  # noqa: E402
+                                largest_magnitude, save_parameters)
 
 LSB_V = 1e-3
 WORKERS = 2
@@ -39,6 +38,9 @@ RAMP_IDLE = 0.3
 ARM = 0.064
 SLOPE = 0.1e6  # V/s
 TRIP_MARGIN_V = 0.25
+# The logic's bridges switch az and the ramp's arm in 0.2 ns. Part of the arm step reaches sum
+# before the autozero switches open, so slower edges move the reset trip by about 1 mV.
+LOGIC_EDGE = 0.2e-9
 
 
 # DECK PIECES
@@ -76,7 +78,7 @@ def ramp_points(stop):
     """The ramp generator's output: arm step at the autozero end, two counts, reset between."""
     low = RAMP_IDLE - ARM
     reset_top = low + SLOPE * (HOLD - RESET_COUNT)
-    return [(0, RAMP_IDLE), (AUTOZERO_END, RAMP_IDLE), (AUTOZERO_END + 0.5e-9, low),
+    return [(0, RAMP_IDLE), (AUTOZERO_END, RAMP_IDLE), (AUTOZERO_END + LOGIC_EDGE, low),
             (RESET_COUNT, low), (HOLD, reset_top), (HOLD + 10e-9, low),
             (SIGNAL_COUNT, low), (stop, low + SLOPE * (stop - SIGNAL_COUNT))]
 
@@ -89,7 +91,7 @@ def comparator_deck(corner, name, high_v, low_v):
     """The drawn comparator autozeroed with the column at high_v, which steps to low_v in the hold."""
     stop = comparator_stop(high_v - low_v)
     column = [(0, high_v), (STEP_START, high_v), (STEP_START + STEP_EDGE, low_v), (stop, low_v)]
-    autozero = [(0, corner.vdd), (AUTOZERO_END, corner.vdd), (AUTOZERO_END + 0.5e-9, 0), (stop, 0)]
+    autozero = [(0, corner.vdd), (AUTOZERO_END, corner.vdd), (AUTOZERO_END + LOGIC_EDGE, 0), (stop, 0)]
     names = "v(az) v(col) v(ramp) v(sum) v(xcomparator.hold) v(out)"
     text = f"""Comparator trips for the column model, {name}
 {includes(corner)}
@@ -264,10 +266,9 @@ def pixel_blocks(corner):
     run(corner, "pixel_sweep", pixel_sweep_deck(corner))
     sweep = read_waves(corner.directory / "pixel_sweep.txt", ["v(xpixel.fd)", "v(col)"],
                        scale="v-sweep")
-    gain, curvature, range_mv, column_reset = pixel_transfer(
+    gain, curvature, range_mv, _ = pixel_transfer(
         sweep["v(xpixel.fd)"], sweep["v(col)"], corner.vdd5, FULL_SCALE_V / 0.8)
-    return {"sf_gain": gain, "sf_curvature_per_v": curvature, "pixel_range_mv": range_mv,
-            "sweep_reset_v": column_reset}
+    return {"sf_gain": gain, "sf_curvature_per_v": curvature, "pixel_range_mv": range_mv}
 
 
 def droop_block(corner):
@@ -320,11 +321,11 @@ def measure(corner):
     jobs.append((noise_block, (corner,)))
     *couplings, delay, noise = in_parallel(jobs)
 
-    parameters = {name: value for name, value in pixel.items() if name != "sweep_reset_v"}
+    parameters = dict(pixel)
     parameters.update(droop)
     parameters.update(noise)
     parameters.update({
-        "lsb_mv": delay["slope_v_per_us"] * 1e3 * 1e6 * 10e-9,
+        "lsb_mv": delay["slope_v_per_us"] * 1e9 * EDGE_PERIOD_S,
         "arm_mv": delay["arm_mv"],
         "injection_mv": delay["injection_mv"],
         "coupling_column_v": [coupling["column_v"] for coupling in couplings],

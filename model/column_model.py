@@ -135,32 +135,40 @@ class ColumnModel:
         return 1e-9 * np.interp(step_mv, self.p["delay_step_mv"], self.p["delay_ns"])
 
     # Column drift inside the two counted windows
+    # Each count sees the column's fall since the autozero ended. The reset window runs from the
+    # autozero's end to the reset trip, the signal window from the signal count's start (where
+    # the settled step is taken) to the signal trip.
     def window_s(self, trip_codes):
-        return np.asarray(trip_codes) * self.p["lsb_mv"] / self.ramp_slope_mv_per_s()
+        return np.asarray(trip_codes) * EDGE_PERIOD_S
 
-    def ramp_slope_mv_per_s(self):
-        return self.p["lsb_mv"] / EDGE_PERIOD_S
+    def reset_drift_mv(self):
+        window = ARM_WINDOW_S + self.window_s(self.reset_trip_codes(with_drift=False))
+        return 1e6 * self.p["droop_reset_mv_per_us"] * window
 
-    def droop_mv(self, step_mv):
+    def signal_drift_mv(self, step_mv):
         step = np.asarray(step_mv, dtype=float)
         fraction = step / self.p["droop_signal_step_mv"]
         rate_reset = self.p["droop_reset_mv_per_us"]
-        rate_signal = rate_reset + (self.p["droop_signal_mv_per_us"] - rate_reset) * fraction
-        reset_window = ARM_WINDOW_S + self.window_s(self.reset_trip_codes())
-        signal_window = self.window_s(self.signal_trip_codes(step, with_droop=False))
-        return 1e6 * (rate_signal * signal_window - rate_reset * reset_window)
+        rate = rate_reset + (self.p["droop_signal_mv_per_us"] - rate_reset) * fraction
+        window = self.window_s(self.signal_trip_codes(step, with_drift=False))
+        return 1e6 * rate * window
+
+    def droop_mv(self, step_mv):
+        """Drift as it adds to the code: the signal window's less the reset window's."""
+        return self.signal_drift_mv(step_mv) - self.reset_drift_mv()
 
     # Trips, in count edges from the ramp's start
-    def reset_trip_codes(self):
-        offset_mv = self.p["arm_mv"] + self.p["injection_mv"]
-        delay = self.delay_s(0.0) / EDGE_PERIOD_S
-        return offset_mv / self.p["lsb_mv"] + delay
+    def reset_trip_codes(self, with_drift=True):
+        balance_mv = self.p["arm_mv"] + self.p["injection_mv"]
+        if with_drift:
+            balance_mv = balance_mv + self.reset_drift_mv()
+        return balance_mv / self.p["lsb_mv"] + self.delay_s(0.0) / EDGE_PERIOD_S
 
-    def signal_trip_codes(self, step_mv, with_droop=True):
+    def signal_trip_codes(self, step_mv, with_drift=True):
         step = np.asarray(step_mv, dtype=float)
         balance_mv = self.p["arm_mv"] + self.p["injection_mv"] + self.coupled_mv(step)
-        if with_droop:
-            balance_mv = balance_mv + self.droop_mv(step)
+        if with_drift:
+            balance_mv = balance_mv + self.signal_drift_mv(step)
         return balance_mv / self.p["lsb_mv"] + self.delay_s(step) / EDGE_PERIOD_S
 
     # Quantization of the double-data-rate counts

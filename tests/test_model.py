@@ -107,6 +107,12 @@ def test_droop_in_the_reset_window_takes_from_the_code():
     assert model.droop_mv(400.0) == pytest.approx(0.464 - 0.084)
 
 
+def test_reset_trip_follows_the_reset_window_drift():
+    model = ColumnModel(ideal(droop_reset_mv_per_us=0.1, droop_signal_mv_per_us=0.1))
+    assert model.reset_trip_codes() == pytest.approx(64.084)
+    assert model.signal_trip_codes(400.0) == pytest.approx(464.464)
+
+
 def test_pixel_transfer_gain_and_curvature():
     model = ColumnModel(ideal(sf_gain=0.9, sf_curvature_per_v=0.05))
     assert model.column_step_mv(1000.0) == pytest.approx(850.0)
