@@ -38,6 +38,7 @@ RAMP_IDLE = 0.3
 ARM = 0.064
 SLOPE = 0.1e6  # V/s
 TRIP_MARGIN_V = 0.25
+RATIO_HEADROOM = 2.0  # the signal count runs long enough for a coupling ratio of up to 2
 # The logic's bridges switch az and the ramp's arm in 0.2 ns. Part of the arm step reaches sum
 # before the autozero switches open, so slower edges move the reset trip by about 1 mV.
 LOGIC_EDGE = 0.2e-9
@@ -84,7 +85,7 @@ def ramp_points(stop):
 
 
 def comparator_stop(step_v):
-    return SIGNAL_COUNT + (ARM + step_v + TRIP_MARGIN_V) / SLOPE
+    return SIGNAL_COUNT + (ARM + RATIO_HEADROOM * step_v + TRIP_MARGIN_V) / SLOPE
 
 
 def comparator_deck(corner, name, high_v, low_v):
