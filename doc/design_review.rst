@@ -183,6 +183,25 @@ those runs, not worked out on paper.
      - fb is a port of the comparator, joined to sum at the column level; the benches use flat
        names and include no second definition.
      - stability and startup on the extracted comparator
+   * - 21
+     - A model that tabulates the coupling ratio against sum's voltage sees one value at every
+       code, because every trip happens at sum's autozero level. Its INL cannot move, so Cpix
+       drawn as a varactor would go unseen.
+     - high
+     - The model bench measures the charge ratio of Cpix to Cramp with the column at 10, 50 and
+       90% of its range below the reset level and sum back at its autozero level, and the model
+       integrates the ratio over the column's own swing.
+     - model (inl at every corner); the planted Cpix varactor fault, which reads 13 LSB of INL
+       at tt
+   * - 22
+     - agreement.error_lsb as a signed difference meets its lone maximum of 1 LSB only when
+       positive, and signoff fails a figure that meets a lone maximum by being negative, so a
+       model 1 LSB low would fail.
+     - medium
+     - The agreement bench prints the size of the difference as error_lsb and the signed one as
+       difference_lsb (model less transistors).
+     - agreement at every corner; tests/test_model.py with the model above and below the
+       transistors, in both orders
    * - 23
      - With one 100 fF unit each, Cpix and Cramp could not share a centroid, yet their ratio alone
        sets the gain.

@@ -142,3 +142,41 @@ the middle of a count moved the later samples onto the other edge type. Transien
 carries no noise, so the column benches never showed it. The counter now ends a count at the
 first edge that sees comp low, one flag for each clock edge, cleared when the count window
 closes, and the logic bench converts such chatter in both directions and both parities.
+
+Floating ramp in the model's pixel decks
+----------------------------------------
+
+The first column-drift bench of the model left the ramp input open. It drifted and pulled the
+column through Cramp and Cpix, so the drift read 0.33 mV/us at tt where the conversion shows
+about 0.08. The ramp is now held at its 0.3 V idle level through the ramp generator's 1 kohm.
+
+Varactor model out of range on the first Newton step
+----------------------------------------------------
+
+With Cpix drawn as the kit's varactor, ngspice printed "out of range for cosh" on its first
+Newton step. It recovered, but the model bench counts any ngspice error as a failed run, so the
+planted fault would have been a crash and not a catch. The model's decks use
+``.options noopiter`` (gmin stepping first), and the pixel's DC sweep runs without the
+comparator.
+
+Model's reset trip one code early
+---------------------------------
+
+The model's comparator runs switched az and the arm step with 0.5 ns edges, where the logic's
+bridges give 0.2 ns. Part of the arm step then reached sum before the switches had opened, and
+the model read 401 at ss_cold against 400 on transistors. The model's decks now use 0.2 ns
+edges.
+
+Column drift on the wrong trip
+------------------------------
+
+The model first added the net drift of the two counted windows to the signal trip alone. The
+sum was right, but it put the quantization of each count on the wrong phase, and the model read
+400 at ff_hot against 399 on transistors. Each window's drift now goes onto its own trip.
+
+Model's signal count too short for a varactor
+---------------------------------------------
+
+Under the planted Cpix varactor fault at ff_hot the coupling ratio is about 1.6, and the
+model's comparator runs, sized for a ratio near 1, ended before sum tripped. The runs now allow
+a ratio of up to 2.
