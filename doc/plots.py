@@ -20,6 +20,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
 
 from column_measure import MeasureError, read_waves, row_times  # noqa: E402
+from model.column_model import FULL_SCALE, LINEARITY_SPAN, ColumnModel, ModelError  # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 VDD = {"tt": 1.8, "ss_cold": 1.62, "ff_hot": 1.98}
@@ -70,6 +71,32 @@ def conversion(run, out):
                       fontsize=9)
     axes[2].set_xlabel("time (us)")
     save(figure, out / "datasheet_conversion.png")
+
+
+# TRANSFER AND LINEARITY
+
+def transfer(run, out):
+    models = {corner: ColumnModel.from_file(bench_folder(run, "model", corner)
+                                            / "model_parameters.json") for corner in CORNERS}
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(7.5, 5.0), sharex=True)
+    for corner, model in models.items():
+        steps = np.arange(0.0, 1000.0, 0.5)
+        upper.plot(steps, model.analog_code(steps) - steps, label=corner, linewidth=0.8)
+        inl, _, _ = model.linearity()
+        first = round(LINEARITY_SPAN[0] * FULL_SCALE)
+        last = first + len(inl) - 1
+        transitions = model.transition_steps_mv(np.arange(first, last + 1))
+        lower.plot(transitions, inl, label=corner, linewidth=0.8)
+    upper.set_ylabel("trips less step (LSB),\nbefore quantization", fontsize=8)
+    upper.set_title("Transfer of the column-line step, from the model with each corner's "
+                    "block benches", fontsize=9)
+    upper.legend(fontsize=7)
+    lower.axhline(2, color="tab:red", linewidth=0.8, linestyle="--")
+    lower.axhline(-2, color="tab:red", linewidth=0.8, linestyle="--", label="limit")
+    lower.set_ylabel("INL (LSB), endpoint")
+    lower.set_xlabel("column-line step (mV)")
+    lower.legend(fontsize=7)
+    save(figure, out / "datasheet_transfer.png")
 
 
 # NOISE TERMS
@@ -123,7 +150,7 @@ def supply_power(run):
     return rows
 
 
-PLOTS = {"conversion": conversion, "noise": noise}
+PLOTS = {"conversion": conversion, "noise": noise, "transfer": transfer}
 
 
 def main():
@@ -139,7 +166,7 @@ def main():
                 print(f"{corner}: vdd {vdd:.1f} uW, vdd5 {vdd5:.1f} uW")
         for name in arguments.plots:
             PLOTS[name](arguments.run, arguments.out)
-    except MeasureError as error:
+    except (MeasureError, ModelError) as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)
 
