@@ -67,7 +67,9 @@ open. The crossing corners and a 0.9 V full-scale step, run outside CI, are reco
 ## Use
 
 The project needs the machine's tools on the PATH: `ngspice`, `xschem`, `iverilog`, `magic`,
-`netgen`, `klayout`, Python 3 with NumPy and pytest, the SKY130 PDK under `$PDK_ROOT` (default `/opt/pdk`), and `signoff`, the
+`netgen`, `klayout`, OpenROAD-flow-scripts under `$FLOW_HOME` (default `/opt/orfs/flow`) with
+its OpenROAD and Yosys, Python 3 with NumPy and pytest, the SKY130 PDK under `$PDK_ROOT` (default
+`/opt/pdk`), and `signoff`, the
 sign-off command that judges the benches against the specification's limits. Only a run whose
 last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that all that failed is listed in
 `signoff/pending`.
@@ -80,6 +82,8 @@ last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that all that failed
 | `make crossings` | outside CI: each block's shortest bench at the crossing corners, recorded in `doc/crossings.rst` |
 | `make fullscale` | outside CI: a 0.9 V step with the full 1152-code signal count at each corner, recorded there too |
 | `make layout-png` | redraws `doc/comparator.png` from the layout with KLayout |
+| `make flow` | outside CI: the logic through the stock OpenROAD flow (sky130hd) into `build/flow` |
+| `make datasheet` | redraws the datasheet's plots from a whole run's folder and the stages' schematics |
 
 `.ci/run` installs what the tests use and calls `make test`.
 
@@ -91,8 +95,10 @@ last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that all that failed
 | `spice/` | the SPICE levels above them: comparator and column |
 | `layout/` | the comparator's Magic script and its picture's generator |
 | `rtl/` | counter, sequencer, their top, and the d_cosim wrapper, in SystemVerilog |
-| `benches/` | ngspice benches, their post scripts and the measurement code |
+| `model/` | the numpy error and noise model of the column |
+| `flow/` | the logic's OpenROAD flow: config.mk, its constraints and one short run script |
+| `benches/` | ngspice benches, their post scripts, the measurement code, the model's block benches, and the logic's self-checking testbench and reset test (`benches/logic/`) |
 | `signoff/` | the sign-off configurations of the column and the drawn comparator, the locked limits and the pending list |
 | `crossings/` | configurations of the crossing and full-scale runs, kept out of CI, and their table generator |
-| `tests/` | pytest cases of the measurement code, and planted faults |
-| `doc/` | design review, design failures, crossings and full-scale record, the comparator's picture |
+| `tests/` | pytest cases of the measurement code, the model and the logic and flow readers, their hand-written inputs (`tests/cases/`), and planted faults (`tests/faults/`) |
+| `doc/` | datasheet and its plot generator, design review, design failures, crossings and full-scale record |
