@@ -180,3 +180,13 @@ Model's signal count too short for a varactor
 Under the planted Cpix varactor fault at ff_hot the coupling ratio is about 1.6, and the
 model's comparator runs, sized for a ratio near 1, ended before sum tripped. The runs now allow
 a ratio of up to 2.
+
+Planted faults against files since redrawn
+------------------------------------------
+
+The first whole run after the leaf schematics were redrawn and the counter gained its trip
+latch could not plant two faults: the power-down fault's patch named the old bias generator
+schematic, and the counter fault's patch the old counter, so both patches failed to apply and
+signoff counted them as errors. Both patches were made again against the current files, and
+each was checked on a patched copy (powerdown at ff_hot reads 1023 nA, the logic bench 589
+failures) before the next whole run.
