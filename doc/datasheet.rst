@@ -130,34 +130,353 @@ A read takes 751 cycles (15.0 us). The transistor benches stop the signal count 
 Results
 -------
 
-RESULTS_TABLE
+Figures from the whole ``signoff run`` of ``signoff/column.toml`` and ``signoff/comparator.toml``
+that ``make test`` made in a clean clone of commit 133e3b5 on 2026-12-22 (their spec/table.md,
+spec/values.csv and the benches' printouts). Both ended SIGNOFF PASS. The source column says
+where each figure comes from: the whole column on transistors with the comparator drawn and
+extracted (Magic, capacitance only) and the row driver, pixel, sink and bias generator on their
+schematics; the comparator alone, extracted; the numpy model with parameters from block benches
+on the same netlists; the RTL in Icarus; or the OpenROAD flow's own reports. signoff labels every
+row of this configuration "on the schematic", because only the comparator is drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 18 9 9 9 25
+
+   * - Row (figure)
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Source
+   * - code400_typical (conversion.code)
+     - 397 to 403 LSB, tt
+     - 400
+     -
+     -
+     - column, comparator extracted
+   * - code400 (conversion.code)
+     - 397 to 403 LSB
+     - 400
+     - 400
+     - 399
+     - column, comparator extracted
+   * - column_offset (sigma of 30 samples)
+     - at most 0.5 mV
+     - 0.0178
+     -
+     -
+     - column, comparator extracted
+   * - column_offset_stretch
+     - at most 0.29 mV
+     - 0.0178
+     -
+     -
+     - column, comparator extracted
+   * - raw_comparator_offset (sigma of 30 samples)
+     - printed
+     - 1.20 mV
+     -
+     -
+     - column, comparator extracted
+   * - noise (.noise estimate)
+     - at most 0.6 LSB
+     - 0.352
+     - 0.294
+     - 0.444
+     - column, comparator extracted
+   * - wake
+     - at most 5 us
+     - 2.02
+     - 2.02
+     - 2.02
+     - column, comparator extracted
+   * - powerdown_current
+     - at most 200 nA, ff_hot
+     -
+     -
+     - 22.2
+     - column, comparator extracted
+   * - active_power
+     - at most 70 uW, tt
+     - 44.2
+     -
+     -
+     - column, comparator extracted
+   * - autozero_stability (phase margin)
+     - at least 60 deg
+     - 96.1
+     - 96.3
+     - 97.0
+     - column, comparator extracted
+   * - second_stage_startup
+     - at most 1000 ns
+     - 335
+     - 372
+     - 293
+     - column and comparator alone, extracted
+   * - inl (model.inl_lsb)
+     - at most 2 LSB
+     - 0.059
+     - 0.052
+     - 0.317
+     - model
+   * - model_agreement (agreement.error_lsb)
+     - at most 1 LSB
+     - 0
+     - 0
+     - 0
+     - model against the column, comparator extracted
+   * - logic_bench (logic.failures)
+     - 0
+     - 0 of 21470
+     -
+     -
+     - RTL in Icarus
+   * - logic_reset (logic.reset_unknowns)
+     - 0
+     - 0
+     -
+     -
+     - RTL in Icarus
+   * - flow_violations
+     - 0
+     - 0
+     -
+     -
+     - OpenROAD flow reports
+   * - flow_slack_slow
+     - at least 0 ns
+     - 0.394
+     -
+     -
+     - OpenROAD flow, slow corner
+   * - flow_slack_fast
+     - at least 0 ns
+     - 0.148
+     -
+     -
+     - OpenROAD flow, fast corner
+   * - exposure_kept, own row (conversion.code)
+     - 397 to 403 LSB, tt
+     - 400
+     -
+     -
+     - column, comparator extracted
+   * - small_step, own row (100 mV step, code less step)
+     - -3 to 3 LSB, ff_hot
+     -
+     -
+     - -1.02
+     - column, comparator extracted
+
+The drawn comparator passes both DRC decks and LVS, and its own row (second_stage_startup on
+the comparator alone) is met. Every planted fault was caught in the same run: the bias
+generator's swapped power-down cut (powerdown_current), Cpix drawn as a varactor (inl), the deep
+n-well left out (LVS), the counter's LSB from the half-rate bit (logic_bench), and the model's
+three (ratio halved, count order swapped, parameter file missing, each by tests/test_model.py).
 
 Area
 ----
 
-AREA_TABLE
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - Part
+     - Area
+     - Source
+   * - comparator, drawn
+     - 2824 um2 (31.0 by 91.1 um)
+     - comparator.area_um2 of the run, from ``layout/comparator.tcl``
+   * - logic, standard cells
+     - 3887 um2 (515 cells)
+     - flow.area_um2 of the run, sky130hd, including 136 tap cells
+   * - logic, die of the flow
+     - 12117 um2
+     - flow.die_area_um2 of the run, at 30% core utilisation
+
+The comparator is larger than its 20 by 60 um target, mostly because of the ring of dummy
+capacitor units around its array. The pixel, sink, bias generator and row
+driver are not drawn yet.
 
 Power
 -----
 
-POWER_TABLE
+Mean power from each supply over one row, from select to the end of the signal count, taken
+from the conversion bench's supply currents (``make datasheet`` prints it with
+``doc/plots.py --power``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20
+
+   * - Corner
+     - vdd (uW)
+     - vdd5 (uW)
+     - total (uW)
+   * - tt
+     - 12.5
+     - 31.7
+     - 44.2
+   * - ss_cold
+     - 11.1
+     - 26.5
+     - 37.6
+   * - ff_hot
+     - 14.0
+     - 38.3
+     - 52.4
+
+By design at autozero, vdd carries the first stage's 3 uA tail and its 1 uA replica, the second
+stage's 1.5 uA and its 1.5 uA replica, and the 1 uA reference into ibias. vdd5 carries the 4 uA
+column sink through the pixel, and the bias generator's 0.5 uA copy and 1 uA sink branch. The
+second stage's current falls while its input swings during the counts, so the mean on vdd is
+below the sum at autozero. On vdd5 the mean is about 0.8 uA above the sum of the design
+currents, which we have not broken down by branch.
+
+In power-down the column draws 22.2 nA at ff_hot (18.2 nA from vdd, 4.0 nA from vdd5), from the
+powerdown bench.
 
 Noise
 -----
 
-NOISE_TABLE
+The noise bench gives the input-referred noise over both counts as a .noise estimate at the
+comparator's trip point, weighted by the digital CDS between the two trips, with the kT/C terms
+of the photodiode that CDS leaves added. ngspice has no periodic noise analysis, so this is an
+estimate and not a transient noise run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Part (LSB rms)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - pixel, sink, bias and comparator
+     - 0.228
+     - 0.193
+     - 0.298
+   * - photodiode kT/C left by CDS
+     - 0.268
+     - 0.221
+     - 0.329
+   * - fully-on 5 V switches, 4kTR
+     - 0.013
+     - 0.010
+     - 0.018
+   * - sampled and held terms
+     - 0.020
+     - 0.017
+     - 0.025
+   * - total, root sum of squares
+     - 0.352
+     - 0.294
+     - 0.444
+
+The largest single device at tt is the pixel's source follower (0.146 LSB), then the bias
+generator's copy device and the first stage's input pair.
 
 .. image:: datasheet_noise.png
 
 Dark signal, lag and full scale
 -------------------------------
 
-DARK_TEXT
+- Dark signal: with no light, the column line still steps by 18.2 mV at tt, 14.4 mV at ss_cold
+  and 23.8 mV at ff_hot (conversion.dark_mv). The transfer is threshold-limited, and the
+  floating diffusion's reset feedthrough and the transfer gate's charge remain. It is printed and
+  not reduced.
+- Image lag: a dark row read right after a 400 mV row, with no shutter between, reads 19 LSB at
+  tt, 15 at ss_cold and 25 at ff_hot (wake.lag_lsb). Less the dark step above, about 1 LSB of
+  the 400 mV row is left behind.
+- Full scale: ``make fullscale`` converts a 0.9 V step with the whole 1152-code signal count on
+  the extracted comparator. It read 900, 900 and 898 at tt, ss_cold and ff_hot, recorded in
+  ``doc/crossings.rst`` (run of 2026-12-22 on commit 0ec89be; later commits changed the counter's trip
+  latch and redrew the schematics with the same netlists, and the run was not repeated).
+- Column drift between the trips adds 0.24 mV at tt and 0.36 mV at ff_hot to a 400 mV code
+  (conversion.droop_mv).
+
+Logic
+-----
+
+The self-checking testbench (``benches/logic/column_logic_tb.sv``) runs the RTL in Icarus
+against a reference model of the counter and the sequencer written in the testbench. In the run
+above it made 21470 checks with no failure: every reset trip from 0 to 128 edges against signal
+trips of 0, 1, 2, 3, 511, 512, 1023, 1024, 1088 and none, the comparator's edge moved across
+both clock edges in 1 ns steps, a comparator that chatters at its trip, RST, UD, HLD and
+Counter_en alone and together, 300 seeded random rows and 200 seeded random counts, and the
+sequencer's steps, lengths and order with shutter, sleep and wake. The reset test
+(``benches/logic/reset_tb.sv``) found no unknown output bit in 352 checks after reset, with the
+other inputs unknown and the clock stopped, unknown or running.
+
+Icarus sends an unknown case selector to the default branch, so a state register left without
+reset would not show in the reset test. A gate-level reset run would, and has not been made.
 
 Transfer and linearity
 ----------------------
 
-MODEL_TEXT
+The model (``model/column_model.py``) predicts the code of a column-line step from the charge
+balance at the comparator's trip: the ramp's rise per count edge, the arm step, the charge of the
+autozero switches, the coupling ratio Cpix/Cramp integrated over the column's swing, the
+comparator's delay in each count, the column's drift in each counted window, and the floor of
+each double-data-rate count. The model bench measures its parameters at each corner on the same
+netlists as the column benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Model figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - INL, largest magnitude, endpoint line through codes 102 and 921 (LSB)
+     - 0.059
+     - 0.052
+     - 0.317
+   * - DNL, largest magnitude (LSB)
+     - 0.0003
+     - 0.0003
+     - 0.0018
+   * - gain (codes per mV)
+     - 1.0004
+     - 1.0002
+     - 0.9982
+   * - Cpix/Cramp, equal at 10, 50 and 90% of the range
+     - 0.99994
+     - 0.99994
+     - 0.99901
+   * - charge injection at the end of autozero (mV at the ramp)
+     - 5.5
+     - -8.0
+     - 11.7
+   * - comparator delay, reset and signal counts (ns)
+     - 245.1, 245.0
+     - 274.4, 274.4
+     - 171.8, 168.1
+   * - pixel transfer: source follower gain
+     - 0.887
+     - 0.886
+     - 0.880
+   * - pixel transfer: curvature (1/V)
+     - 0.0013
+     - 0.0043
+     - -0.0021
+   * - pixel range below reset (mV)
+     - 3341
+     - 2805
+     - 3893
+   * - code of the 400 mV step: model, transistors
+     - 400, 400
+     - 400, 400
+     - 399, 399
+
+The MIM capacitors have no voltage coefficient in ngspice, so the three ratios are equal and the
+INL comes from the column's drift, which grows with the signal window, and from the delay's
+change with the overdrive history. Both are largest at ff_hot. The injection and the delays
+shift both trips alike, so digital CDS removes them. With Cpix drawn as the kit's varactor (the
+planted fault) the model reads 13 LSB of INL at tt.
 
 .. image:: datasheet_transfer.png
 

@@ -32,35 +32,44 @@ hold or the second stage's held gate between the two trips, even at 125 C.
 ## Results
 
 Figures from the whole `signoff run` of `signoff/column.toml` and `signoff/comparator.toml` that
-`make test` made in a clean clone of commit 0ec89be on 2026-12-22 (their spec/table.md and
-spec/values.csv). The comparator is simulated from its drawn and extracted layout (Magic,
-capacitance only); the row driver, pixel, column sink and bias generator from their schematics,
-which is why signoff labels each row "on the schematic". Rows not built yet are in
-`signoff/pending`.
+`make test` made in a clean clone of commit 133e3b5 on 2026-12-22 (their spec/table.md and
+spec/values.csv). Both ended SIGNOFF PASS, and `signoff/pending` is empty. The comparator is
+simulated from its drawn and extracted layout (Magic, capacitance only); the row driver, pixel,
+column sink and bias generator from their schematics, which is why signoff labels each row "on
+the schematic". The datasheet, `doc/datasheet.rst`, gives the breakdowns.
 
-| Row | Limit | tt | ss_cold | ff_hot | Status |
+| Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| code400_typical (conversion.code) | 397 to 403 LSB, tt | 400 | | | met |
-| code400 (conversion.code) | 397 to 403 LSB | 400 | 400 | 399 | met |
-| small_step, own row (100 mV step, code less step) | -3 to 3 LSB, ff_hot | | | -0.04 | met |
-| exposure_kept, own row (conversion.code) | 397 to 403 LSB, tt | 400 | | | met |
-| active_power (conversion.power_uw) | at most 70 uW, tt | 44.2 | | | met |
-| column_offset (sigma of 30 samples) | at most 0.5 mV | 0.0177 | | | met |
-| column_offset_stretch | at most 0.29 mV | 0.0177 | | | met (stretch) |
-| raw_comparator_offset (sigma of 30 samples) | printed | 1.20 | | | measured |
-| noise (.noise estimate) | at most 0.6 LSB | 0.352 | 0.294 | 0.444 | met |
-| wake | at most 5 us | 2.02 | 2.02 | 2.02 | met |
-| powerdown_current | at most 200 nA, ff_hot | | | 22.2 | met |
-| autozero_stability | at least 60 deg | 96.1 | 96.3 | 97.0 | met |
-| second_stage_startup (in the column) | at most 1000 ns | 335 | 372 | 293 | met |
-| second_stage_startup (comparator alone, extracted) | at most 1000 ns | 335 | 372 | 293 | met |
-| inl, model_agreement, logic_bench, logic_reset, flow rows | | | | | not built, pending |
+| code400_typical (conversion.code) | 397 to 403 LSB, tt | 400 | | | column |
+| code400 (conversion.code) | 397 to 403 LSB | 400 | 400 | 399 | column |
+| small_step, own row (100 mV step, code less step) | -3 to 3 LSB, ff_hot | | | -1.02 | column |
+| exposure_kept, own row (conversion.code) | 397 to 403 LSB, tt | 400 | | | column |
+| active_power (conversion.power_uw) | at most 70 uW, tt | 44.2 | | | column |
+| column_offset (sigma of 30 samples) | at most 0.5 mV | 0.0178 | | | column |
+| column_offset_stretch | at most 0.29 mV | 0.0178 | | | column |
+| raw_comparator_offset (sigma of 30 samples) | printed | 1.20 | | | column |
+| noise (.noise estimate) | at most 0.6 LSB | 0.352 | 0.294 | 0.444 | column |
+| wake | at most 5 us | 2.02 | 2.02 | 2.02 | column |
+| powerdown_current | at most 200 nA, ff_hot | | | 22.2 | column |
+| autozero_stability | at least 60 deg | 96.1 | 96.3 | 97.0 | column |
+| second_stage_startup (in the column and alone) | at most 1000 ns | 335 | 372 | 293 | column, comparator |
+| inl (model.inl_lsb, endpoint, 10 to 90% of codes) | at most 2 LSB | 0.059 | 0.052 | 0.317 | model |
+| model_agreement (agreement.error_lsb) | at most 1 LSB | 0 | 0 | 0 | model against column |
+| logic_bench (failed checks of 21470) | 0 | 0 | | | RTL |
+| logic_reset (unknown output bits) | 0 | 0 | | | RTL |
+| flow_violations | 0 | 0 | | | flow |
+| flow_slack_slow (5% derate) | at least 0 ns | 0.394 | | | flow |
+| flow_slack_fast (5% derate) | at least 0 ns | 0.148 | | | flow |
 
-The drawn comparator passes both DRC decks and LVS (`signoff/comparator.toml`: SIGNOFF PASS),
-and its planted fault (the deep n-well left out) is caught by LVS. comparator.area_um2 is 2824
-(31.0 um by 91.1 um). The column's configuration ends SIGNOFF OPEN, with only the unbuilt rows
-open. The crossing corners and a 0.9 V full-scale step, run outside CI, are recorded in
-`doc/crossings.rst`.
+"column" is the whole column on transistors with the extracted comparator and the logic through
+d_cosim; "comparator" the extracted comparator alone; "model" the numpy model with parameters
+from its block benches at the same corner; "RTL" the logic in Icarus; "flow" the stock OpenROAD
+flow's own reports. The drawn comparator passes both DRC decks and LVS, and every planted fault
+is caught: the bias generator's swapped power-down cut, Cpix drawn as a varactor, the deep
+n-well left out, the counter's LSB from the half-rate bit, and the model's halved ratio, swapped
+count order and missing parameter file. The comparator is 2824 um2 (31.0 um by 91.1 um) and the
+logic 3887 um2 of sky130hd cells. The crossing corners and a 0.9 V full-scale step, run outside
+CI, are recorded in `doc/crossings.rst`.
 
 ![Drawn comparator](doc/comparator.png)
 
