@@ -476,7 +476,8 @@ The MIM capacitors have no voltage coefficient in ngspice, so the three ratios a
 INL comes from the column's drift, which grows with the signal window, and from the delay's
 change with the overdrive history. Both are largest at ff_hot. The injection and the delays
 shift both trips alike, so digital CDS removes them. With Cpix drawn as the kit's varactor (the
-planted fault) the model reads 13 LSB of INL at tt.
+planted fault) the model reads 13.0 LSB of INL at tt and 13.2 at ss_cold in the same run, but
+only 1.9 at ff_hot, where the kit's varactor varies little over the column's range at 125 C.
 
 .. image:: datasheet_transfer.png
 
