@@ -6,19 +6,16 @@ same run. The model predicts the code of the step that the transistor run settle
 """
 
 from column_measure import droop_mv, row_code
-from column_run import Corner, main, report, set_step
-from conversion import HOLD_END, LIGHT, READ_END, START, STIMULUS
-from model_blocks import BlockCorner, build_model, model_errors
+from column_run import Corner, main, report
+from conversion import read_row
+from model_blocks import build_model, model_errors
 
 from model.column_model import agreement
 
 
 def agreement_bench():
-    corner = BlockCorner(Corner())
-    waves, times, charge, tried = set_step(
-        corner, "conversion", STIMULUS, LIGHT,
-        partial_stop=HOLD_END + 100e-9, full_stop=READ_END + 300e-9,
-        first_fc=16.0, row_after=START)
+    corner = Corner()
+    waves, times, charge, tried = read_row(corner, "conversion", first_fc=16.0)
     transistor_code = row_code(waves, times, corner.vdd)
     step = tried[-1][1]
 

@@ -25,6 +25,7 @@ class Corner:
             self.netlist = os.environ["SIGNOFF_NETLIST"]
             self.vdd = float(os.environ["SIGNOFF_VDD"])
             self.vdd5 = float(os.environ["SIGNOFF_VDD5"])
+            self.temp = float(os.environ["SIGNOFF_TEMP"])
         except KeyError as error:
             raise MeasureError(f"{error.args[0]} is not set; run this bench through signoff") from None
         except ValueError as error:

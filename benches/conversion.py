@@ -16,12 +16,16 @@ HOLD_END = START + (25 + 25 + 10 + 64 + 50) * CYCLE
 READ_END = HOLD_END + 288 * CYCLE
 
 
+def read_row(corner, name, first_fc, target=400.0, read_end=READ_END, full_count=False):
+    """One row of this bench's sequence, its photodiode charge set for a column step of target mV."""
+    return set_step(corner, name, STIMULUS, LIGHT,
+                    partial_stop=HOLD_END + 100e-9, full_stop=read_end + 300e-9,
+                    first_fc=first_fc, row_after=START, target=target, full_count=full_count)
+
+
 def conversion():
     corner = Corner()
-    waves, times, charge, tried = set_step(
-        corner, "conversion", STIMULUS, LIGHT,
-        partial_stop=HOLD_END + 100e-9, full_stop=READ_END + 300e-9,
-        first_fc=16.0, row_after=START)
+    waves, times, charge, tried = read_row(corner, "conversion", first_fc=16.0)
     dark = partial_step_mv(corner, "conversion_dark", STIMULUS, 0.0, LIGHT,
                            stop=HOLD_END + 100e-9, row_after=START)
     report({

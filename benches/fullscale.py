@@ -1,6 +1,6 @@
 from column_measure import droop_mv, row_code, value_at
-from column_run import Corner, main, report, set_step
-from conversion import CYCLE, HOLD_END, LIGHT, START, STIMULUS
+from column_run import Corner, main, report
+from conversion import CYCLE, HOLD_END, read_row
 
 STEP_MV = 900.0
 READ_END = HOLD_END + 576 * CYCLE
@@ -8,10 +8,8 @@ READ_END = HOLD_END + 576 * CYCLE
 
 def fullscale():
     corner = Corner()
-    waves, times, charge, tried = set_step(
-        corner, "fullscale", STIMULUS, LIGHT,
-        partial_stop=HOLD_END + 100e-9, full_stop=READ_END + 300e-9,
-        first_fc=36.0, row_after=START, target=STEP_MV, full_count=True)
+    waves, times, charge, tried = read_row(corner, "fullscale", first_fc=36.0, target=STEP_MV,
+                                           read_end=READ_END, full_count=True)
     report({
         "code": row_code(waves, times, corner.vdd),
         "step_mv": tried[-1][1],

@@ -6,11 +6,11 @@ the extracted comparator is not converted here (the agreement bench compares the
 """
 
 from column_run import Corner, main, report
-from model_blocks import BlockCorner, build_model, model_figures, model_errors
+from model_blocks import build_model, model_figures, model_errors
 
 
 def model_bench():
-    corner = BlockCorner(Corner())
+    corner = Corner()
     with model_errors():
         model, _ = build_model(corner)
         report(model_figures(model))

@@ -1,7 +1,6 @@
 """Block benches of the column model: pixel sweep and drift, comparator trips and the noise run."""
 
 import math
-import os
 import sys
 from contextlib import contextmanager
 
@@ -252,11 +251,6 @@ def run(corner, name, text):
     return corner.directory
 
 
-def in_turn(jobs):
-    """Run (function, arguments) pairs one after another, one ngspice at a time."""
-    return [function(*arguments) for function, arguments in jobs]
-
-
 # BLOCKS
 
 def pixel_blocks(corner):
@@ -308,15 +302,15 @@ def noise_block(corner):
 
 def measure(corner):
     """Every block bench of the model at this corner; returns the parameters and the raw trips."""
-    pixel, droop = in_turn([(pixel_blocks, (corner,)), (droop_block, (corner,))])
+    pixel = pixel_blocks(corner)
+    droop = droop_block(corner)
     reset = droop["column_reset_v"]
     points = [reset - share * FULL_SCALE_V for share in COUPLING_POINTS]
-    jobs = [(comparator_block, (corner, f"coupling_{round(100 * share)}",
-                                point + COUPLING_STEP_V / 2, point - COUPLING_STEP_V / 2))
-            for share, point in zip(COUPLING_POINTS, points)]
-    jobs.append((comparator_block, (corner, "delay", reset, reset - DELAY_STEP_V)))
-    jobs.append((noise_block, (corner,)))
-    *couplings, delay, noise = in_turn(jobs)
+    couplings = [comparator_block(corner, f"coupling_{round(100 * share)}",
+                                  point + COUPLING_STEP_V / 2, point - COUPLING_STEP_V / 2)
+                 for share, point in zip(COUPLING_POINTS, points)]
+    delay = comparator_block(corner, "delay", reset, reset - DELAY_STEP_V)
+    noise = noise_block(corner)
 
     parameters = dict(pixel)
     parameters.update(droop)
@@ -331,23 +325,6 @@ def measure(corner):
         "delay_ns": [delay["delay_reset_ns"], delay["delay_signal_ns"]],
     })
     return parameters, {"couplings": couplings, "delay": delay}
-
-
-class BlockCorner:
-    """The corner as the block benches need it, from signoff's settings."""
-
-    def __init__(self, corner):
-        self.directory = corner.directory
-        self.header = corner.header
-        self.netlist = corner.netlist
-        self.vdd = corner.vdd
-        self.vdd5 = corner.vdd5
-        try:
-            self.temp = float(os.environ["SIGNOFF_TEMP"])
-        except KeyError:
-            raise MeasureError("SIGNOFF_TEMP is not set; run this bench through signoff") from None
-        except ValueError as error:
-            raise MeasureError(f"SIGNOFF_TEMP is not a number: {error}") from None
 
 
 # MODEL

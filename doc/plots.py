@@ -7,6 +7,7 @@ with this script.
 import argparse
 import re
 import sys
+import tomllib
 from pathlib import Path
 
 import matplotlib
@@ -19,12 +20,15 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
 
-from column_measure import MeasureError, read_waves, row_times  # noqa: E402
+from column_measure import MeasureError, average, read_waves, row_times  # noqa: E402
 from model.column_model import FULL_SCALE, LINEARITY_SPAN, ColumnModel, ModelError  # noqa: E402
 
-CORNERS = ["tt", "ss_cold", "ff_hot"]
-VDD = {"tt": 1.8, "ss_cold": 1.62, "ff_hot": 1.98}
-VDD5 = {"tt": 5.0, "ss_cold": 4.5, "ff_hot": 5.5}
+# Supplies of each corner, as the locked limits give them
+with open(ROOT / "signoff" / "column.limits.toml", "rb") as limits:
+    _CORNERS = {corner["name"]: corner for corner in tomllib.load(limits)["corner"]}
+CORNERS = list(_CORNERS)
+VDD = {name: corner["vdd"] for name, corner in _CORNERS.items()}
+VDD5 = {name: corner["params"]["vdd5"] for name, corner in _CORNERS.items()}
 NOISE_PARTS = [("noise_column_lsb", "pixel, sink, bias\nand comparator"),
                ("noise_ktc_lsb", "photodiode kT/C\nleft by CDS"),
                ("noise_replaced_lsb", "fully-on 5 V\nswitches (4kTR)"),
@@ -142,10 +146,8 @@ def supply_power(run):
         waves = read_waves(bench_folder(run, "conversion", corner) / "conversion.txt",
                            ["v(sel)", "v(az)", "v(ramp_run)", "v(out)", "i(vvdd)", "i(vvdd5)"])
         times = row_times(waves, VDD[corner], after=3.0e-6)
-        window = (waves["time"] >= times["select"]) & (waves["time"] <= times["end"])
-        time = waves["time"][window]
-        span = time[-1] - time[0]
-        mean = {name: np.trapezoid(waves[name][window], time) / span for name in ("i(vvdd)", "i(vvdd5)")}
+        mean = {name: average(waves["time"], waves[name], times["select"], times["end"])
+                for name in ("i(vvdd)", "i(vvdd5)")}
         rows[corner] = (-1e6 * VDD[corner] * mean["i(vvdd)"], -1e6 * VDD5[corner] * mean["i(vvdd5)"])
     return rows
 
