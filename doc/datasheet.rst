@@ -131,7 +131,7 @@ Results
 -------
 
 Figures from the whole ``signoff run`` of ``signoff/column.toml`` and ``signoff/comparator.toml``
-that ``make test`` made in a clean clone of commit 133e3b5 on 2026-12-22 (their spec/table.md,
+that ``make test`` made in a clean clone of commit 293dbcb on 2026-12-23 (their spec/table.md,
 spec/values.csv and the benches' printouts). Both ended SIGNOFF PASS. The source column says
 where each figure comes from: the whole column on transistors with the comparator drawn and
 extracted (Magic, capacitance only) and the row driver, pixel, sink and bias generator on their

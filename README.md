@@ -32,7 +32,7 @@ hold or the second stage's held gate between the two trips, even at 125 C.
 ## Results
 
 Figures from the whole `signoff run` of `signoff/column.toml` and `signoff/comparator.toml` that
-`make test` made in a clean clone of commit 133e3b5 on 2026-12-22 (their spec/table.md and
+`make test` made in a clean clone of commit 293dbcb on 2026-12-23 (their spec/table.md and
 spec/values.csv). Both ended SIGNOFF PASS, and `signoff/pending` is empty. The comparator is
 simulated from its drawn and extracted layout (Magic, capacitance only); the row driver, pixel,
 column sink and bias generator from their schematics, which is why signoff labels each row "on
