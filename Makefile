@@ -34,20 +34,22 @@ build/logic/column_logic_bench.vvp: $(RTL)
 	@mkdir -p build/logic
 	iverilog -g2012 -s column_logic_cosim -Pcolumn_logic_cosim.SIGNAL_CYCLES=288 -o $@ $(RTL)
 
-# COMPARATOR LAYOUT
-# Magic draws the comparator from the kit's generators; the GDS stays under build/.
+# LAYOUT
+# Magic draws each block from the kit's generators; the GDS and LEF stay under build/.
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
+BLOCKS := comparator column_source
 
-layout: build/layout/comparator.gds
+layout: $(BLOCKS:%=build/layout/%.gds) build/layout/column_source.lef
 
-build/layout/comparator.gds: layout/comparator.tcl
+# A script that writes a LEF puts it beside the GDS, so one run makes both.
+build/layout/%.gds build/layout/%.lef: layout/%.tcl
 	@mkdir -p build/layout
 	@rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/comparator.log 2>&1 \
-	  || { tail -20 build/layout/comparator.log; exit 1; }
-	@test -s $@ || { echo "Magic wrote no $@"; tail -20 build/layout/comparator.log; exit 1; }
-	@grep area_um2 build/layout/comparator.log
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1 \
+	  || { tail -20 build/layout/$*.log; exit 1; }
+	@test -s $@ || { echo "Magic wrote no $@"; tail -20 build/layout/$*.log; exit 1; }
+	@grep area_um2 build/layout/$*.log
 
 layout-png: build/layout/comparator.gds
 	$(PYTHON_EXE) layout/comparator_png.py $< doc/comparator.png
