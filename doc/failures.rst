@@ -190,3 +190,16 @@ schematic, and the counter fault's patch the old counter, so both patches failed
 signoff counted them as errors. Both patches were made again against the current files, and
 each was checked on a patched copy (powerdown at ff_hot reads 1023 nA, the logic bench 589
 failures) before the next whole run.
+
+Sink current off by 16% at ff_hot
+---------------------------------
+
+The sink's own bench read 4.13 to 4.28 uA at tt, 3.88 to 4.02 uA at ss_cold and 4.48 to 4.62 uA
+at ff_hot over a column line of 1.8 to 4.6 V, against 4 uA within 5%. The sink matched its
+replica in the bias generator to 0.2%, so the error came from the replica's feed. Its 0.5 uA copy
+of the reference (W 4.4 against the 1 uA diode's W 8) moved from -1.7% at tt to +4.3% at ff_hot,
+and the two PMOS units that double it sat at 3.8 to 4.4 V against their diode's 1.0 to 1.2 V,
+which added another 4 to 5%. The copy is now the diode's own size at 1 uA, the PMOS mirror has
+two units each way, and a stacked diode pair cascodes both output units. The bench now reads
+4.0 to 4.2 uA at every corner. The feed draws 0.5 uA more from vdd5, and the conversion's
+active power at tt rose from 44.2 to 45.9 uW.
