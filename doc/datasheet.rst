@@ -330,9 +330,9 @@ from the conversion bench's supply currents (``make datasheet`` prints it with
 
 By design at autozero, vdd carries the first stage's 3 uA tail and its 1 uA replica, the second
 stage's 1.5 uA and its 1.5 uA replica, and the 1 uA reference into ibias. vdd5 carries the 4 uA
-column sink through the pixel, and the bias generator's 0.5 uA copy and 1 uA sink branch. The
-second stage's current falls while its input swings during the counts, so the mean on vdd is
-below the sum at autozero. On vdd5 the mean is about 0.8 uA above the sum of the design
+column sink through the pixel, and the bias generator's 1 uA copy of the reference and its 1 uA
+sink branch. The second stage's current falls while its input swings during the counts, so the
+mean on vdd is below the sum at autozero. On vdd5 the mean is about 0.8 uA above the sum of the design
 currents, which we have not broken down by branch.
 
 In power-down the column draws 22.2 nA at ff_hot (18.2 nA from vdd, 4.0 nA from vdd5), from the

@@ -87,7 +87,7 @@ last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that all that failed
 |---|---|
 | `make convert` | builds the leaf netlists and the logic, and runs the typical conversion, printing its code |
 | `make test` | builds everything, runs pytest and `signoff run` on each configuration, and prints `signoff/pending` |
-| `make layout` | draws the comparator in Magic into `build/layout/comparator.gds` |
+| `make layout` | draws the comparator and the column sink in Magic into `build/layout/` (GDS, and the sink's LEF) |
 | `make crossings` | outside CI: each block's shortest bench at the crossing corners, recorded in `doc/crossings.rst` |
 | `make fullscale` | outside CI: a 0.9 V step with the full 1152-code signal count at each corner, recorded there too |
 | `make layout-png` | redraws `doc/comparator.png` from the layout with KLayout |
@@ -102,12 +102,12 @@ last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that all that failed
 |---|---|
 | `xschem/` | analog leaf cells: row_driver, pixel, column_source, first_stage, second_stage, bias_generator |
 | `spice/` | the SPICE levels above them: comparator and column |
-| `layout/` | the comparator's Magic script and its picture's generator |
+| `layout/` | the Magic scripts of the comparator and the column sink, and the comparator's picture generator |
 | `rtl/` | counter, sequencer, their top, and the d_cosim wrapper, in SystemVerilog |
 | `model/` | the numpy error and noise model of the column |
 | `flow/` | the logic's OpenROAD flow: config.mk, its constraints and one short run script |
 | `benches/` | ngspice benches, their post scripts, the measurement code, the model's block benches, and the logic's self-checking testbench and reset test (`benches/logic/`) |
-| `signoff/` | the sign-off configurations of the column and the drawn comparator, the locked limits and the pending list |
+| `signoff/` | the sign-off configurations of the column, the drawn comparator and the drawn sink, the locked limits and the pending list |
 | `crossings/` | configurations of the crossing and full-scale runs, kept out of CI, and their table generator |
 | `tests/` | pytest cases of the measurement code, the model and the logic and flow readers, their hand-written inputs (`tests/cases/`), and planted faults (`tests/faults/`) |
 | `doc/` | datasheet and its plot generator, design review, design failures, crossings and full-scale record |

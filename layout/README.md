@@ -109,3 +109,71 @@ The noise bench gave no figure on the extracted comparator, since `benches/noise
 
 Not run on the extracted comparator: the whole `signoff run signoff/column.toml`, the offset,
 powerdown and wake benches, noise at ss_cold and ff_hot, and the crossings.
+
+# Column sink layout
+
+`layout/column_source.tcl` draws the column sink of `xschem/column_source.sch` as one strip of
+the 20 um column pitch. It sits at the array edge, directly above the comparator, and strips are
+placed side by side by translation, never mirrored. `make layout` writes
+`build/layout/column_source.gds` and `build/layout/column_source.lef`.
+
+The strip is exactly 20.0 um wide and 17.4 um tall (348 um2), with its origin at the lower left.
+
+## Devices
+
+The eight units are nfet_g5v0d10v5 cells of the PDK's generator, one instance per device, named
+after the schematic (m1 to m8). The four cascodes (W 4, L 2) and the four sources (W 2, L 4)
+alternate in two rows, so each kind has its centroid at the middle of the strip in both axes.
+
+| Row | West to east |
+|---|---|
+| upper (y 10.4 um up) | m1 cascode, m2 source, m4 source, m3 cascode |
+| lower (y 3.4 um up) | m6 source, m5 cascode, m7 cascode, m8 source |
+
+- Every cascode is one cell and every source one cell. The upper row is the same cells turned
+  over, so that both rows face their gates to the bias bands between them.
+- Drains and sources leave the rows away from the gates, onto met2 tracks in the channels above
+  and below. Met3 joins the channels: col at x = 3.0 um, mid at x = 17.0 um and vss at
+  x = 10.0 um.
+- A substrate tap strip (mv p+) runs above the vss band and another above the upper channel.
+  Diffusion and its implants stay at least 1.05 um inside the side edges, and the thick-oxide
+  layer that Magic adds around them 0.99 um, so two strips' thick oxide are 1.99 um apart.
+
+## Bands and ports
+
+Every band runs the whole width on met2, touching both side edges, so that it joins the next
+strip's by abutment. The labels cover whole bands, and the LEF is written with `-pinonly`, so each
+LEF pin is exactly its band or the end of the col line. All other metal is an obstruction.
+
+| Port | Layer | Place |
+|---|---|---|
+| vss | met2 | band, y 0 to 1.2 um, flush with the bottom edge |
+| vbias | met2 | band, y 8.2 to 8.8 um |
+| vcasc | met2 | band, y 9.2 to 9.8 um |
+| col | met3 | 0.6 um wide at x = 3.0 um, the whole height, pins at the top edge (from the pixel column) and the bottom edge (to the comparator's col) |
+
+The vss band abuts the comparator's top vss band, and col meets the comparator's col pin at the
+bottom edge. Within 0.7 um of the side edges there is nothing but the three bands.
+
+## Results
+
+`signoff run signoff/column_source.toml -j 1` ended SIGNOFF PASS. DRC found no error in KLayout's
+deck or Magic's, LVS matched, the LEF check passed, and LVS caught the planted fault
+(`tests/faults/sink_cascode_gate_open.patch`, the gate of cascode M5 left off the vcasc band).
+The extraction holds 30.4 fF of wiring capacitance, of which col has 3.3 fF to mid, 4.3 fF to
+vss, 1.5 fF to vcasc and 0.5 fF to vbias.
+
+The sink's bench (`benches/column_source.sp`) sweeps the column line from 1.8 to 4.6 V through
+the 10 kohm of the selected pixel, with the bias generator's schematic fed by the bench's PMOS
+reference mirror. The column's dark level is 3.66 V at tt, 3.07 V at ss_cold and 4.27 V at
+ff_hot, and a full-scale signal takes it 1 V lower, so the sweep covers every corner's range with
+at least 0.27 V to spare.
+
+| Figure (extracted sink) | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| lowest current (uA) | at least 3.8 | 4.007 | 3.986 | 4.044 |
+| highest current (uA) | at most 4.2 | 4.147 | 4.131 | 4.177 |
+
+Three strips placed side by side at a 20 um pitch in a scratch Magic cell gave no error in
+Magic's full DRC, and its flattened extraction joined vss, vbias and vcasc into one net each,
+with three col and three mid nets.
