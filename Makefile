@@ -38,18 +38,23 @@ build/logic/column_logic_bench.vvp: $(RTL)
 # Magic draws each block from the kit's generators; the GDS and LEF stay under build/.
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
-BLOCKS := comparator column_source
+LAYOUTS := comparator column_source column_source_tile
 
-layout: $(BLOCKS:%=build/layout/%.gds) build/layout/column_source.lef
+layout: $(LAYOUTS:%=build/layout/%.gds) build/layout/column_source.lef
 
-# A script that writes a LEF puts it beside the GDS, so one run makes both.
-build/layout/%.gds build/layout/%.lef: layout/%.tcl
+build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1 \
 	  || { tail -20 build/layout/$*.log; exit 1; }
 	@test -s $@ || { echo "Magic wrote no $@"; tail -20 build/layout/$*.log; exit 1; }
 	@grep area_um2 build/layout/$*.log
+
+# The sink's script writes its LEF beside the GDS, and the tile reads the sink's GDS.
+build/layout/column_source.lef: build/layout/column_source.gds
+	@test -s $@ || { echo "Magic wrote no $@"; exit 1; }
+
+build/layout/column_source_tile.gds: build/layout/column_source.gds
 
 layout-png: build/layout/comparator.gds
 	$(PYTHON_EXE) layout/comparator_png.py $< doc/comparator.png
