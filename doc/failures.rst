@@ -200,6 +200,6 @@ replica in the bias generator to 0.2%, so the error came from the replica's feed
 of the reference (W 4.4 against the 1 uA diode's W 8) moved from -1.7% at tt to +4.3% at ff_hot,
 and the two PMOS units that double it sat at 3.8 to 4.4 V against their diode's 1.0 to 1.2 V,
 which added another 4 to 5%. The copy is now the diode's own size at 1 uA, the PMOS mirror has
-two units each way, and a stacked diode pair cascodes both output units. The bench now reads
-4.0 to 4.2 uA at every corner. The feed draws 0.5 uA more from vdd5, and the conversion's
-active power at tt rose from 44.2 to 45.9 uW.
+two units each way, and a stacked diode pair cascodes both output units. On the extracted sink
+the bench now reads 3.99 to 4.18 uA over the three corners. The feed draws 0.5 uA more from
+vdd5, and the conversion's active power at tt rose from 44.2 to 46.0 uW.

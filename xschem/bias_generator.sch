@@ -15,7 +15,6 @@ C {devices/iopin.sym} -500 -400 0 1 {name=p_vdd5 lab=vdd5}
 C {devices/iopin.sym} -500 400 0 1 {name=p_vss lab=vss}
 N -500 -400 520 -400 {}
 N 520 -400 720 -400 {}
-N 720 -400 880 -400 {}
 N -500 400 -280 400 {}
 N -280 400 -80 400 {}
 N -80 400 220 400 {}
@@ -120,9 +119,6 @@ N 460 -240 520 -240 {}
 N 520 -240 620 -240 {}
 N 620 -240 620 -300 {}
 N 620 -300 680 -300 {}
-N 620 -240 820 -240 {}
-N 820 -240 820 -300 {}
-N 820 -300 840 -300 {}
 C {devices/lab_wire.sym} 620 -240 0 0 {name=l9 lab=vp5}
 C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 700 -300 0 0 {name=M12 L=4 W=2 body=vdd5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -131,11 +127,7 @@ C {devices/lab_pin.sym} 720 -270 0 1 {name=l22 lab=vp5o}
 N 720 -200 800 -200 {}
 N 800 -200 880 -200 {}
 N 880 -200 1200 -200 {}
-T {two units each way, 1 uA, L 4 for output resistance} 650 -380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 860 -300 0 0 {name=M13 L=4 W=2 body=vdd5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-N 880 -400 880 -330 {}
-C {devices/lab_pin.sym} 880 -270 0 1 {name=l23 lab=vp5o}
+T {one unit against the diode, 1 uA, L 4 for matching} 650 -380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 800 -10 0 0 {name=R2 L=150 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 780 -10 0 0 {name=l10 lab=vss}
 N 800 -200 800 -170 {}
@@ -193,33 +185,17 @@ C {devices/lab_pin.sym} 320 470 0 1 {name=l19 lab=vcasc}
 N 320 550 320 580 {}
 N 320 580 400 580 {}
 C {devices/lab_pin.sym} 400 580 0 1 {name=l20 lab=vss}
-C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 1400 -300 0 0 {name=M20 L=4 W=2 body=vdd5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 1400 -300 0 0 {name=M21 L=1 W=2 body=vdd5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1420 -330 0 1 {name=l24 lab=vdd5}
-C {devices/lab_pin.sym} 1380 -300 0 0 {name=l25 lab=vp5}
-C {devices/lab_pin.sym} 1420 -270 0 1 {name=l26 lab=vp5}
-C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 1600 -300 0 0 {name=M21 L=4 W=2 body=vdd5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {devices/lab_pin.sym} 1420 -330 0 1 {name=l23 lab=vp5}
+C {devices/lab_pin.sym} 1380 -300 0 0 {name=l24 lab=vp5c}
+C {devices/lab_pin.sym} 1420 -270 0 1 {name=l25 lab=vp5c}
+C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 1600 -300 0 0 {name=M23 L=1 W=2 body=vdd5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1620 -330 0 1 {name=l27 lab=vp5}
-C {devices/lab_pin.sym} 1580 -300 0 0 {name=l28 lab=vp5c}
-C {devices/lab_pin.sym} 1620 -270 0 1 {name=l29 lab=vp5c}
-C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 1800 -300 0 0 {name=M22 L=4 W=2 body=vdd5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1820 -330 0 1 {name=l30 lab=vp5}
-C {devices/lab_pin.sym} 1780 -300 0 0 {name=l31 lab=vp5c}
-C {devices/lab_pin.sym} 1820 -270 0 1 {name=l32 lab=vp5c}
-C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 2000 -300 0 0 {name=M23 L=4 W=2 body=vdd5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2020 -330 0 1 {name=l33 lab=vp5o}
-C {devices/lab_pin.sym} 1980 -300 0 0 {name=l34 lab=vp5c}
-C {devices/lab_pin.sym} 2020 -270 0 1 {name=l35 lab=vcasc}
-C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 2200 -300 0 0 {name=M24 L=4 W=2 body=vdd5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2220 -330 0 1 {name=l36 lab=vp5o}
-C {devices/lab_pin.sym} 2180 -300 0 0 {name=l37 lab=vp5c}
-C {devices/lab_pin.sym} 2220 -270 0 1 {name=l38 lab=vcasc}
-T {second diode unit beside M11} 1340 -400 0 0 0.2 0.2 {}
-T {cascode diodes stacked on M11 and M20:
-the copy M12, M13 sees the diodes' Vds,
-5% of 1 uA at 3.8 V otherwise} 1540 -440 0 0 0.2 0.2 {}
-T {cascodes of M12 and M13} 1940 -400 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1620 -330 0 1 {name=l26 lab=vp5o}
+C {devices/lab_pin.sym} 1580 -300 0 0 {name=l27 lab=vp5c}
+C {devices/lab_pin.sym} 1620 -270 0 1 {name=l28 lab=vcasc}
+T {cascode diode on M11 and the cascode of M12,
+so M12 works at M11's Vds: 5% of 1 uA
+at 3.8 V otherwise. W 2 L 1 keeps the gate
+charge small for power-down} 1340 -440 0 0 0.2 0.2 {}

@@ -101,7 +101,7 @@ last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that all that failed
 | Folder | Contents |
 |---|---|
 | `xschem/` | analog leaf cells: row_driver, pixel, column_source, first_stage, second_stage, bias_generator |
-| `spice/` | the SPICE levels above them: comparator and column |
+| `spice/` | the SPICE levels above them: comparator and column, and the sink's tile of three strips |
 | `layout/` | the Magic scripts of the comparator and the column sink, and the comparator's picture generator |
 | `rtl/` | counter, sequencer, their top, and the d_cosim wrapper, in SystemVerilog |
 | `model/` | the numpy error and noise model of the column |

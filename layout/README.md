@@ -155,6 +155,15 @@ LEF pin is exactly its band or the end of the col line. All other metal is an ob
 The vss band abuts the comparator's top vss band, and col meets the comparator's col pin at the
 bottom edge. Within 0.7 um of the side edges there is nothing but the three bands.
 
+## Abutment
+
+`layout/column_source_tile.tcl` places three strips side by side at the 20 um pitch
+(`build/layout/column_source_tile.gds`, 60 um by 17.4 um), and the sink's configuration checks
+it with both DRC decks and LVS against `spice/column_source_tile.spice`, three sinks on shared
+vbias, vcasc and vss with a col each. Each band is labelled once, in the middle strip, so LVS
+matches only if the bands join across both edges. The tile passes both. With the strips drawn at
+a 20.4 um pitch instead, LVS fails with 14 nets in the layout against 9 in the schematic.
+
 ## Results
 
 `signoff run signoff/column_source.toml -j 1` ended SIGNOFF PASS. DRC found no error in KLayout's
@@ -173,7 +182,3 @@ at least 0.27 V to spare.
 |---|---|---|---|---|
 | lowest current (uA) | at least 3.8 | 4.007 | 3.986 | 4.044 |
 | highest current (uA) | at most 4.2 | 4.147 | 4.131 | 4.177 |
-
-Three strips placed side by side at a 20 um pitch in a scratch Magic cell gave no error in
-Magic's full DRC, and its flattened extraction joined vss, vbias and vcasc into one net each,
-with three col and three mid nets.
