@@ -198,8 +198,14 @@ The sink's own bench read 4.13 to 4.28 uA at tt, 3.88 to 4.02 uA at ss_cold and 
 at ff_hot over a column line of 1.8 to 4.6 V, against 4 uA within 5%. The sink matched its
 replica in the bias generator to 0.2%, so the error came from the replica's feed. Its 0.5 uA copy
 of the reference (W 4.4 against the 1 uA diode's W 8) moved from -1.7% at tt to +4.3% at ff_hot,
-and the two PMOS units that double it sat at 3.8 to 4.4 V against their diode's 1.0 to 1.2 V,
-which added another 4 to 5%. The copy is now the diode's own size at 1 uA, the PMOS mirror has
-two units each way, and a stacked diode pair cascodes both output units. On the extracted sink
-the bench now reads 3.99 to 4.18 uA over the three corners. The feed draws 0.5 uA more from
-vdd5, and the conversion's active power at tt rose from 44.2 to 46.0 uW.
+and the two PMOS units that doubled it sat at 3.8 to 4.4 V against their diode's 1.0 to 1.2 V,
+which added another 4 to 5%. The copy is now the diode's own size at 1 uA, the PMOS mirror is
+one unit each way at 1 uA, and a cascode diode stacked on the PMOS diode biases a cascode on its
+output, so the output works at the diode's Vds. On the extracted sink the bench now reads 3.99
+to 4.17 uA over the three corners. The feed draws 0.5 uA more from vdd5, and the conversion's
+active power at tt rose from 44.2 to 46.0 uW.
+
+The first version of this fix kept two PMOS units each way and gave the cascodes the mirror's
+size (W 2, L 4). Their gate charge on the PMOS gates slowed the branch's settling after
+power-down, and powerdown at ff_hot read 22.6 nA against 22.2 nA before. With one pair and
+cascodes of W 2, L 1 the gates hold less charge than the old mirror's, and it reads 20.6 nA.

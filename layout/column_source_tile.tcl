@@ -1,4 +1,4 @@
-# Three sink strips placed by translation at the 20 um pitch, for DRC and LVS of the abutment
+# SETUP
 set out_dir build/layout
 gds read $out_dir/column_source.gds
 cellname create column_source_tile
@@ -13,6 +13,7 @@ proc port_label {name layer x y} {
 }
 
 # STRIPS
+# Placed by translation at the 20 um pitch, as in the array
 foreach index {0 1 2} {
     set x [expr {20.0*$index}]
     box ${x}um 0um ${x}um 0um

@@ -180,5 +180,5 @@ at least 0.27 V to spare.
 
 | Figure (extracted sink) | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| lowest current (uA) | at least 3.8 | 4.007 | 3.986 | 4.044 |
-| highest current (uA) | at most 4.2 | 4.147 | 4.131 | 4.177 |
+| lowest current (uA) | at least 3.8 | 4.007 | 3.986 | 4.040 |
+| highest current (uA) | at most 4.2 | 4.147 | 4.131 | 4.172 |
