@@ -182,3 +182,18 @@ at least 0.27 V to spare.
 |---|---|---|---|---|
 | lowest current (uA) | at least 3.8 | 4.007 | 3.986 | 4.040 |
 | highest current (uA) | at most 4.2 | 4.147 | 4.131 | 4.172 |
+
+The column benches were then run on the extracted sink and the extracted comparator, one bench
+at one corner, with `signoff sim signoff/column.toml BENCH --corner CORNER -j 1`. The row driver,
+pixel and bias generator are schematics, the bias generator with the 1 uA feed described in the
+design failures.
+
+| Bench | Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| conversion | code (LSB) | 400 | 400 | 399 |
+| conversion | power_uw | 46.0 | 40.6 | 52.0 |
+| small_step | error_lsb | | | -0.03 |
+| powerdown | ipd_na | | | 20.6 |
+| noise | noise_lsb | 0.346 | 0.290 | 0.436 |
+| wake | wake_us | 2.02 | | |
+| model | inl_lsb | | | 0.317 |
