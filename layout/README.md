@@ -166,7 +166,7 @@ a 20.4 um pitch instead, LVS fails with 14 nets in the layout against 9 in the s
 
 ## Results
 
-`signoff run signoff/column_source.toml -j 1` ended SIGNOFF PASS. DRC found no error in KLayout's
+`signoff run signoff/column_source.toml -j 2` ended SIGNOFF PASS. DRC found no error in KLayout's
 deck or Magic's, LVS matched, the LEF check passed, and LVS caught the planted fault
 (`tests/faults/sink_cascode_gate_open.patch`, the gate of cascode M5 left off the vcasc band).
 The extraction holds 30.4 fF of wiring capacitance, of which col has 3.3 fF to mid, 4.3 fF to
@@ -196,4 +196,9 @@ design failures.
 | powerdown | ipd_na | | | 20.6 |
 | noise | noise_lsb | 0.346 | 0.290 | 0.436 |
 | wake | wake_us | 2.02 | | |
+| offset | offset_mv (sigma of 30 samples) | 0.0169 | | |
+| stability | phase_margin_deg | 96.1 | 96.3 | 96.9 |
 | model | inl_lsb | | | 0.317 |
+
+`signoff run signoff/comparator.toml -j 2` still ended SIGNOFF PASS with the new bias
+generator, its start-up row reading 336.0, 372.6 and 294.0 ns.
