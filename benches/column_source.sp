@@ -5,9 +5,10 @@ Column sink alone: its current over the column line's range, fed by the bias gen
 xsink col vbias vcasc vss column_source
 
 * COLUMN RANGE
-* The dark level is 3.66 V at tt, 3.07 V at ss_cold and 4.27 V at ff_hot, and a full-scale
-* signal takes the line 1 V below it. The sweep runs from 1.8 to 4.6 V, so it covers every
-* corner's range with at least 0.27 V to spare.
+* The dark level is 3.66 V at tt, 3.07 V at ss_cold and 4.27 V at ff_hot (the noise bench's
+* col_dark), and a full-scale signal takes the line 1 V below it. The line sweeps from 1.8 to
+* 4.6 V, so it covers every corner's range with at least 0.27 V to spare; vcol sits 40 mV above
+* it across the pixel's 10 kohm.
 .control
 dc vcol 1.84 4.64 0.01
 let sink = -i(vcol)
