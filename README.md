@@ -87,7 +87,7 @@ last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that all that failed
 |---|---|
 | `make convert` | builds the leaf netlists and the logic, and runs the typical conversion, printing its code |
 | `make test` | builds everything, runs pytest and `signoff run` on each configuration, and prints `signoff/pending` |
-| `make layout` | draws the comparator and the column sink in Magic into `build/layout/` (GDS, and the sink's LEF) |
+| `make layout` | draws the comparator, the column sink and the sink's tile of three strips in Magic into `build/layout/` (GDS, and the sink's LEF) |
 | `make crossings` | outside CI: each block's shortest bench at the crossing corners, recorded in `doc/crossings.rst` |
 | `make fullscale` | outside CI: a 0.9 V step with the full 1152-code signal count at each corner, recorded there too |
 | `make layout-png` | redraws `doc/comparator.png` from the layout with KLayout |
