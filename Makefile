@@ -10,7 +10,8 @@ CONFIGS := $(wildcard signoff/*.toml)
 
 .PHONY: all netlists logic layout layout-png convert test pytest clean crossings fullscale flow datasheet
 
-all: netlists logic
+# Every view that the benches read, the drawn comparator too.
+all: netlists logic layout
 
 # LEAF NETLISTS
 netlists: $(NETLISTS)
@@ -60,12 +61,12 @@ flow:
 	flow/run.sh build/flow
 
 # MAIN JOB
-convert: all layout
+convert: all
 	signoff sim signoff/column.toml conversion --corner tt
 
 # TESTS
 # Every configuration is run even when an earlier step fails, and the open items are printed last.
-test: all layout
+test: all
 	@status=0; \
 	$(PYTHON) -m pytest -q tests || status=1; \
 	for config in $(CONFIGS); do \
@@ -107,7 +108,7 @@ fullscale: $(FULLSCALE_RUNS)
 
 $(CROSSINGS_RUNS): RUN_CONFIG = $(CROSSINGS_CONFIG)
 $(FULLSCALE_RUNS): RUN_CONFIG = $(FULLSCALE_CONFIG)
-$(CROSSINGS_RUNS) $(FULLSCALE_RUNS): build/crossings/%.log: all layout
+$(CROSSINGS_RUNS) $(FULLSCALE_RUNS): build/crossings/%.log: all
 	@mkdir -p $(@D)
 	@set -- $(subst ., ,$(notdir $*)); \
 	command="signoff sim -j 1 --out $(basename $@) $(RUN_CONFIG) $$1 --corner $$2"; \

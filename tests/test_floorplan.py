@@ -1,0 +1,117 @@
+import klayout.db as db
+import pytest
+
+from floorplan import FloorplanError, main, measure
+
+GROUPS = {"m1": ["m1a", "m1b"], "m2": ["m2a", "m2b"],
+          "cpix": ["cpix_*"], "cramp": ["cramp_*"], "chold": ["chold_*"]}
+KINDS = {"pair": (["m1", "m2"], "gate"), "capacitor": (["cpix", "cramp", "chold"], "mim")}
+
+# Pair halves A B B A at a 2.1 um pitch, and capacitor units in two columns 6.54 um apart with
+# Cpix inside Cramp (R P P R) beside four Chold units.
+PAIR = {"m1a": 2.0, "m2a": 4.1, "m2b": 6.2, "m1b": 8.3}
+CAPACITORS = {"cramp_0": (4.0, 30.0), "cpix_0": (4.0, 36.54), "cpix_1": (4.0, 43.08),
+              "cramp_1": (4.0, 49.62), "chold_0": (10.54, 30.0), "chold_1": (10.54, 36.54),
+              "chold_2": (10.54, 43.08), "chold_3": (10.54, 49.62)}
+
+
+def unit_cell(layout, name, layers):
+    cell = layout.create_cell(name)
+    for (layer, datatype), box in layers:
+        cell.shapes(layout.layer(layer, datatype)).insert(db.DBox(*box))
+    return cell
+
+
+def place(top, cell, name, x, y, mirror=False):
+    # A mirrored unit is flipped east to west, as Magic's "getcell h" places it.
+    transform = db.DCplxTrans(1, 180, True, x, y) if mirror else db.DCplxTrans(1, 0, False, x, y)
+    instance = top.insert(db.DCellInstArray(cell.cell_index(), transform))
+    instance.set_property(61, name)
+
+
+def write_block(path, pair=PAIR, capacitors=CAPACITORS, narrow=(), small=(), width=18.0):
+    """A comparator of 1 um by 2 um gates and 5 um MIM units whose plate sits off its cell's centre."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    gate = unit_cell(layout, "nfet", [((66, 20), (-0.5, -1.3, 0.5, 1.3)), ((65, 20), (-0.8, -1.0, 0.8, 1.0))])
+    gate_narrow = unit_cell(layout, "nfet_narrow",
+                            [((66, 20), (-0.5, -1.3, 0.5, 1.3)), ((65, 20), (-0.8, -0.8, 0.8, 0.8))])
+    mim = unit_cell(layout, "mim", [((89, 44), (-3.23, -2.5, 1.77, 2.5)), ((70, 20), (-3.4, -2.7, 3.4, 2.7))])
+    mim_small = unit_cell(layout, "mim_small",
+                          [((89, 44), (-3.23, -2.5, 1.77, 2.4)), ((70, 20), (-3.4, -2.7, 3.4, 2.7))])
+    top = layout.create_cell("comparator")
+    top.shapes(layout.layer(235, 4)).insert(db.DBox(0, 0, width, 60))
+    for name, x in pair.items():
+        place(top, gate_narrow if name in narrow else gate, name, x, 10.0, mirror=name.endswith("b"))
+    for name, (x, y) in capacitors.items():
+        place(top, mim_small if name in small else mim, name, x, y, mirror=not name.startswith("chold"))
+    layout.write(str(path))
+    return {"gds": str(path), "groups": GROUPS, "kinds": KINDS}
+
+
+def test_width_and_height_of_the_block(tmp_path):
+    figures = measure("comparator", write_block(tmp_path / "comparator.gds", width=18.0))
+    assert figures["comparator_width_um"] == pytest.approx(18.0)
+    assert figures["comparator_height_um"] == pytest.approx(60.0)
+    figures = measure("comparator", write_block(tmp_path / "wide.gds", width=31.0))
+    assert figures["comparator_width_um"] == pytest.approx(31.0)
+
+
+def test_common_centroid_pair_and_capacitors(tmp_path):
+    figures = measure("comparator", write_block(tmp_path / "comparator.gds"))
+    assert figures["comparator_pair_offset_um"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["comparator_cpix_cramp_offset_um"] == pytest.approx(0.0, abs=1e-6)
+    # Chold's plates face the other way, so its centroid is 6.54 - 2 * 0.73 um from the others.
+    assert figures["comparator_cpix_chold_offset_um"] == pytest.approx(5.08, abs=1e-6)
+    assert figures["comparator_capacitor_offset_um"] == pytest.approx(5.08, abs=1e-6)
+    assert figures["comparator_unequal_units"] == 0
+
+
+def test_centroid_offset_of_a_moved_half_in_either_order(tmp_path):
+    moved = dict(PAIR, m1b=8.4)
+    figures = measure("comparator", write_block(tmp_path / "moved.gds", pair=moved))
+    assert figures["comparator_pair_offset_um"] == pytest.approx(0.05, abs=1e-6)
+    swapped = {"m2a": 2.0, "m1a": 4.1, "m1b": 6.2, "m2b": 8.4}
+    figures = measure("comparator", write_block(tmp_path / "swapped.gds", pair=swapped))
+    assert figures["comparator_pair_offset_um"] == pytest.approx(0.05, abs=1e-6)
+    # A B A B instead of A B B A puts the halves' centroids a pitch apart.
+    interleaved = {"m1a": 2.0, "m2a": 4.1, "m1b": 6.2, "m2b": 8.3}
+    figures = measure("comparator", write_block(tmp_path / "abab.gds", pair=interleaved))
+    assert figures["comparator_pair_offset_um"] == pytest.approx(2.1, abs=1e-6)
+
+
+def test_capacitor_offset_is_the_largest_of_the_three(tmp_path):
+    moved = dict(CAPACITORS, cramp_1=(4.0, 49.72))
+    figures = measure("comparator", write_block(tmp_path / "comparator.gds", capacitors=moved))
+    assert figures["comparator_cpix_cramp_offset_um"] == pytest.approx(0.05, abs=1e-6)
+    assert figures["comparator_capacitor_offset_um"] == pytest.approx(
+        max(figures[f"comparator_{pair}_offset_um"] for pair in ("cpix_cramp", "cpix_chold", "cramp_chold")))
+
+
+def test_unequal_units_are_counted_in_either_order(tmp_path):
+    for narrow in (["m1a"], ["m2b"]):
+        figures = measure("comparator", write_block(tmp_path / "pair.gds", narrow=narrow))
+        assert figures["comparator_unequal_units"] == 1
+    for small in (["cpix_0"], ["chold_3"], ["cramp_0", "chold_1"]):
+        figures = measure("comparator", write_block(tmp_path / "caps.gds", small=small))
+        assert figures["comparator_unequal_units"] == len(small)
+
+
+def test_missing_gds_or_group_fails(tmp_path, capsys):
+    with pytest.raises(FloorplanError, match="no GDS"):
+        measure("comparator", {"gds": str(tmp_path / "none.gds")})
+    unnamed = {name: place for name, place in CAPACITORS.items() if not name.startswith("chold")}
+    block = write_block(tmp_path / "no_hold.gds", capacitors=unnamed)
+    with pytest.raises(FloorplanError, match="chold"):
+        measure("comparator", block)
+    with pytest.raises(FloorplanError, match="no cell"):
+        measure("column_source", {"gds": block["gds"]})
+
+    # The blocks that can be read are printed, and no figure of the others is.
+    status = main({"comparator": write_block(tmp_path / "comparator.gds"),
+                   "column_source": {"gds": str(tmp_path / "column_source.gds")}})
+    printed = capsys.readouterr()
+    assert status == 1
+    assert "comparator_width_um = 18" in printed.out
+    assert "column_source" not in printed.out
+    assert "column_source: no GDS" in printed.err

@@ -85,7 +85,8 @@ last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that all that failed
 
 | Command | What it does |
 |---|---|
-| `make convert` | builds the leaf netlists and the logic, and runs the typical conversion, printing its code |
+| `make` | builds every view that the benches read: the leaf netlists, the logic and the drawn comparator |
+| `make convert` | builds them and runs the typical conversion, printing its code |
 | `make test` | builds everything, runs pytest and `signoff run` on each configuration, and prints `signoff/pending` |
 | `make layout` | draws the comparator in Magic into `build/layout/comparator.gds` |
 | `make crossings` | outside CI: each block's shortest bench at the crossing corners, recorded in `doc/crossings.rst` |
