@@ -107,6 +107,7 @@ def code_from_levels(levels, vdd):
 # ROW READS
 
 BITS = [f"v(d{bit})" for bit in range(9, -1, -1)]
+INPUT_NAMES = ["v(xcolumn.sum)", "v(xcolumn.xcomparator.hold)"]
 
 
 def row_times(waves, vdd, after=0.0, through="end"):
@@ -159,17 +160,104 @@ def row_code(waves, times, vdd):
     return code_from_levels([value_at(time, waves[name], when) for name in BITS], vdd)
 
 
-def offsets_mv(waves, times):
-    """Offset after dual CDS and raw comparator offset, both referred to the column (mV).
+def input_difference(waves):
+    """Sum less hold, the first stage's differential input."""
+    missing = [name for name in INPUT_NAMES if name not in waves]
+    if missing:
+        raise MeasureError(f"no waveform of {', '.join(missing)}")
+    return waves[INPUT_NAMES[0]] - waves[INPUT_NAMES[1]]
 
-    The ramp's rise to each trip is taken at the comparator's ramp input; the column's own
-    change between the trips is pixel feedthrough and is taken out.
+
+def balance_time(waves, times):
+    """First instant in the reset count at which the comparator's inputs are back in balance.
+
+    Autozero leaves sum less hold at the first stage's own offset, so balance is that difference
+    as it stood at the end of autozero, not sum equal to hold.
     """
+    time = waves["time"]
+    difference = input_difference(waves)
+    stored = value_at(time, difference, times["autozero_end"] - SETTLE_GUARD)
+    return crossing(time, difference, stored, "rise", times["reset_count"], times["hold"])
+
+
+def offsets_mv(waves, times, ratio):
+    """Offset figures of a zero-light read, in mV.
+
+    offset is the ramp's rise to the signal trip less its rise to the reset trip, referred to the
+    column line by the coupling ratio. column_change is the column line's own fall between the
+    trips, and adc_offset what is left of the offset without it. raw is the ramp at the reset
+    count's balance point less the armed level and the arm step, in mV of ramp.
+    """
+    if not ratio > 0:
+        raise MeasureError(f"coupling ratio {ratio:g} is not positive")
     time, ramp, col = waves["time"], waves["v(ramp)"], waves["v(col)"]
-    reset_rise = value_at(time, ramp, times["reset_trip"]) - value_at(time, ramp, times["reset_count"])
+    armed = value_at(time, ramp, times["reset_count"])
+    reset_rise = value_at(time, ramp, times["reset_trip"]) - armed
     signal_rise = value_at(time, ramp, times["signal_trip"]) - value_at(time, ramp, times["signal_count"])
+    offset = (signal_rise - reset_rise) / ratio
     column_change = value_at(time, col, times["reset_trip"]) - value_at(time, col, times["signal_trip"])
-    return 1e3 * (signal_rise - reset_rise - column_change), 1e3 * (reset_rise - ARM_STEP_V)
+    raw = value_at(time, ramp, balance_time(waves, times)) - armed - ARM_STEP_V
+    return {"offset": 1e3 * offset, "column_change": 1e3 * column_change,
+            "adc_offset": 1e3 * (offset - column_change), "raw": 1e3 * raw}
+
+
+# COUPLING RATIO
+
+# The offset bench drives the ramp and then the column line with a 50 MHz current during the
+# wake. Each window here is the last 200 ns of a drive, once its start has died away.
+PROBE_FREQUENCY = 50e6
+PROBE_WINDOWS = {"ramp": (1.55e-6, 1.75e-6), "column": (1.9e-6, 2.1e-6)}
+SMALLEST_PROBE_V = 5e-3
+# Slow drift of the floating nodes is fitted as a quadratic beside the probe's sine and cosine.
+DRIFT_DEGREE = 2
+# A ratio with more imaginary part than this is not a ratio of capacitors.
+RATIO_PHASE_TOLERANCE = 1e-3
+
+
+def phasor(time, value, start, stop, frequency=PROBE_FREQUENCY, points=4000):
+    """Complex amplitude of value at frequency between start and stop, drift taken out."""
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"window {start:g} to {stop:g} s lies outside the run")
+    grid = np.linspace(start, stop, points)
+    sampled = np.interp(grid, time, value)
+    phase = 2 * math.pi * frequency * grid
+    drift = (grid - grid.mean()) / (stop - start)
+    basis = np.column_stack([np.cos(phase), np.sin(phase)]
+                            + [drift ** power for power in range(DRIFT_DEGREE + 1)])
+    coefficients = np.linalg.lstsq(basis, sampled, rcond=None)[0]
+    return complex(coefficients[0], -coefficients[1])
+
+
+def coupling_ratio(waves, windows=PROBE_WINDOWS, frequency=PROBE_FREQUENCY):
+    """Ramp rise per unit of column-line step that leaves the comparator's input where it was.
+
+    Either drive moves the other line a little too, so sum less hold is solved for both of its
+    coefficients, as in a two-port.
+    """
+    missing = [name for name in ("v(col)", "v(ramp)") if name not in waves]
+    if missing:
+        raise MeasureError(f"no waveform of {', '.join(missing)}")
+    time = waves["time"]
+    difference = input_difference(waves)
+    rows = {}
+    for drive, line in (("ramp", "v(ramp)"), ("column", "v(col)")):
+        start, stop = windows[drive]
+        rows[drive] = [phasor(time, value, start, stop, frequency)
+                       for value in (waves["v(col)"], waves["v(ramp)"], difference)]
+        driven = abs(rows[drive][0 if drive == "column" else 1])
+        if driven < SMALLEST_PROBE_V:
+            raise MeasureError(f"{line} moves {1e3 * driven:.3g} mV in its probe window, too little "
+                               "to read")
+    (column_r, ramp_r, input_r), (column_c, ramp_c, input_c) = rows["ramp"], rows["column"]
+    determinant = column_r * ramp_c - column_c * ramp_r
+    if abs(determinant) <= 0.1 * abs(column_c * ramp_r):
+        raise MeasureError("the probe windows do not drive the ramp and the column apart")
+    column_gain = (input_r * ramp_c - input_c * ramp_r) / determinant
+    ramp_gain = (column_r * input_c - column_c * input_r) / determinant
+    ratio = column_gain / ramp_gain
+    if abs(ratio.imag) > RATIO_PHASE_TOLERANCE * abs(ratio.real) or not ratio.real > 0:
+        raise MeasureError(f"coupling ratio {ratio:.6g} is not a positive real number")
+    return float(ratio.real)
 
 
 # SETTLING

@@ -161,7 +161,7 @@ row of this configuration "on the schematic", because only the comparator is dra
      - 400
      - 399
      - column, comparator extracted
-   * - column_offset (sigma of 30 samples)
+   * - column_offset (offset_mv, sigma of 30 samples)
      - at most 0.5 mV
      - 0.0178
      -
@@ -173,7 +173,7 @@ row of this configuration "on the schematic", because only the comparator is dra
      -
      -
      - column, comparator extracted
-   * - raw_comparator_offset (sigma of 30 samples)
+   * - raw_comparator_offset (raw_offset_mv, sigma of 30 samples)
      - printed
      - 1.20 mV
      -
@@ -379,6 +379,42 @@ The largest single device at tt is the pixel's source follower (0.146 LSB), then
 generator's copy device and the first stage's input pair.
 
 .. image:: datasheet_noise.png
+
+Offset
+------
+
+The offset bench reads one row at zero light in each of 30 mismatch samples and gives the
+offset after dual CDS as the ramp's rise to the signal trip less its rise to the reset trip,
+divided by the coupling ratio of the same sample to refer it to the column line. The pixel's
+own step between the two trips (the dark signal below) stays in it, as it does in the code.
+Beside it the bench prints two parts:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Figure
+     - Definition
+   * - offset_mv
+     - ramp's rise to the signal trip less its rise to the reset trip, over the coupling ratio
+   * - column_change_mv
+     - the column line's own fall from the reset trip to the signal trip
+   * - adc_offset_mv
+     - offset_mv less column_change_mv, the channel's own part
+   * - raw_offset_mv
+     - ramp at the reset count's balance point less the armed level and the 64 mV arm step
+   * - coupling_ratio
+     - ramp's rise per volt of column-line step that leaves the comparator's input unchanged
+
+The coupling ratio is the charge ratio of Cpix to Cramp as the column line sees it. During the
+wake, while sum and hold float with the comparator biased, a 50 MHz current drives first the
+ramp and then the column line, and sum less hold is solved for its share of each. On the
+nominal sample this gives 0.99996, within 1e-4 of the ratio of trip-point shift to column step
+between a dark read and a 94 mV read.
+
+The balance point is where sum less hold rises back through the difference that autozero left
+on them, so the comparator's delay (about 24.5 mV of ramp at tt) is not in raw_offset_mv. The
+first stage's own offset, which autozero stores on sum and hold, is not in it either.
 
 Dark signal, lag and full scale
 -------------------------------

@@ -190,3 +190,35 @@ schematic, and the counter fault's patch the old counter, so both patches failed
 signoff counted them as errors. Both patches were made again against the current files, and
 each was checked on a patched copy (powerdown at ff_hot reads 1023 nA, the logic bench 589
 failures) before the next whole run.
+
+Coupling ratio from an .ac run
+------------------------------
+
+The offset bench first measured the coupling ratio with two .ac runs after its transient. The
+second analysis voided the run, because the logic's co-simulation (Icarus through d_cosim)
+can't be started a second time in one ngspice process ("This VVP simulation has already run and
+can not be reused", then mismatched port counts). The ratio is now read inside the transient, by
+a 50 MHz probe current on the ramp and then on the column line during the wake.
+
+Coupling ratio read in power-down
+---------------------------------
+
+Steps on the ramp and the column line while the column was powered down gave a ratio that
+moved by 0.3% with the windows it was read in, and a 50 MHz probe there read 0.2% above the
+ratio of trip-point shift to column step. With the first stage off, the floating nodes around
+sum relax after each step. Read with the comparator biased, the probe agrees with the
+trip-point ratio within 1e-4 (0.99997 against 0.99997 on the nominal sample, 0.99958 against
+0.99950 on mismatch sample 7).
+
+Offset ruled by two samples
+---------------------------
+
+Before the probes were added, the 30-sample sigma of the offset was 0.161 mV, almost all of it
+from samples 2 and 6, whose column line settled about 0.6 mV lower after the transfer (17.580
+and 17.535 mV against 18.12 to 18.24 mV for the others). With the probes in the wake, over a
+microsecond before the floating diffusion is reset, both read like the rest, so the two values
+were numerical: the transfer ends in subthreshold, and the column line's 3.66 V allows 0.37 mV
+at reltol 1e-4. With the probes no sample falls off at 1e-4, 2e-5 or 1e-5, and the three runs
+agree sample by sample within 0.006 mV rms, so the bench keeps the project's 1e-4 (2e-5 took
+a third more time). A lone sample far from the rest in this bench should be rerun at a tighter
+reltol before it is believed.

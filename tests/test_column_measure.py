@@ -3,9 +3,10 @@ import math
 import numpy as np
 import pytest
 
-from column_measure import (BIAS_LINES, MeasureError, NotSettled, bias_settle_us,
-                            code_from_levels, column_step_mv, crossing, droop_mv, offsets_mv,
-                            read_waves, row_code, row_times, settle_time, supply_power_uw)
+from column_measure import (BIAS_LINES, PROBE_FREQUENCY, PROBE_WINDOWS, MeasureError, NotSettled,
+                            bias_settle_us, code_from_levels, column_step_mv, coupling_ratio,
+                            crossing, droop_mv, offsets_mv, read_waves, row_code, row_times,
+                            settle_time, supply_power_uw)
 
 VDD = 1.8
 VDD5 = 5.0
@@ -15,19 +16,26 @@ def step(time, at, low, high):
     return np.where(time < at, low, high)
 
 
-def synthetic_row(drift=0.0, signal=0.4, offset=0.0, feedthrough=0.0, code=400, raw=0.0):
-    """One row read on a 1 ns grid with known trips, column drift and feedthrough."""
+def synthetic_row(drift=0.0, signal=0.4, offset=0.0, feedthrough=0.0, code=400, raw=0.0,
+                  delay=0.0, stored=0.004):
+    """One row read on a 1 ns grid with known trips, column drift and feedthrough.
+
+    Autozero leaves sum stored above hold. The inputs are back at that difference where the
+    ramp has risen by the arm step and raw from its armed level, and the output falls delay later.
+    """
     time = np.arange(0, 11e-6, 1e-9)
     select, autozero_end = 1.0e-6, 2.0e-6
     reset_count, hold, signal_count, end = 2.2e-6, 3.48e-6, 4.48e-6, 10.24e-6
     transfer = 4.0e-6
-    reset_trip = reset_count + 0.64e-6 + raw / 1e5
+    reset_trip = reset_count + 0.64e-6 + raw / 1e5 + delay
     column = 3.0 - drift * time - signal * (time > transfer) - feedthrough * (time > transfer)
-    signal_trip = signal_count + 0.64e-6 + (raw + signal + feedthrough + offset) / 1e5
+    signal_trip = signal_count + 0.64e-6 + (raw + signal + feedthrough + offset) / 1e5 + delay
     ramp = 0.236 + 1e5 * np.clip(time - reset_count, 0, hold - reset_count) * (time < hold)
     ramp = ramp + 1e5 * np.clip(time - signal_count, 0, end - signal_count) * (time >= signal_count)
     run = ((time > reset_count) & (time < hold)) | ((time > signal_count) & (time < end))
     out = ((time > reset_count) & (time < reset_trip)) | ((time > signal_count) & (time < signal_trip))
+    counting = (time > reset_count) & (time < hold)
+    hold_level = np.full_like(time, 1.1)
     waves = {
         "time": time,
         "v(sel)": VDD * ((time > select) & (time < end)),
@@ -36,6 +44,8 @@ def synthetic_row(drift=0.0, signal=0.4, offset=0.0, feedthrough=0.0, code=400, 
         "v(out)": VDD * out,
         "v(ramp)": ramp,
         "v(col)": column,
+        "v(xcolumn.sum)": hold_level + stored + 0.42 * (ramp - 0.3 - raw) * counting,
+        "v(xcolumn.xcomparator.hold)": hold_level,
         "i(vvdd)": np.full_like(time, -2e-6),
         "i(vvdd5)": np.full_like(time, -4e-6),
     }
@@ -93,23 +103,125 @@ def test_droop_counts_drift_in_both_windows():
     assert step == pytest.approx(400 + 1e3 * drift * (times["signal_count"] - times["autozero_end"]), abs=0.01)
 
 
-def test_offset_takes_out_feedthrough_and_keeps_sign():
+def test_offset_keeps_the_column_change_and_refers_to_the_column():
     waves = synthetic_row(signal=0.0, feedthrough=0.003, offset=0.0007)
-    offset, raw = offsets_mv(waves, row_times(waves, VDD))
-    assert offset == pytest.approx(0.7, abs=0.02)
-    # Trips fall between samples of the 1 ns grid, up to 0.1 mV of ramp.
-    assert raw == pytest.approx(0.0, abs=0.15)
+    figures = offsets_mv(waves, row_times(waves, VDD), 1.0)
+    assert figures["offset"] == pytest.approx(3.7, abs=0.02)
+    assert figures["column_change"] == pytest.approx(3.0, abs=1e-6)
+    assert figures["adc_offset"] == pytest.approx(0.7, abs=0.02)
+    # A ramp that rises half as much per volt of column doubles the offset at the column.
+    halved = offsets_mv(waves, row_times(waves, VDD), 0.5)
+    assert halved["offset"] == pytest.approx(7.4, abs=0.04)
+    assert halved["column_change"] == pytest.approx(3.0, abs=1e-6)
+
+
+def test_offset_parts_keep_their_signs():
+    waves = synthetic_row(signal=0.0, feedthrough=-0.003, offset=-0.0007)
+    figures = offsets_mv(waves, row_times(waves, VDD), 1.0)
+    assert figures["offset"] == pytest.approx(-3.7, abs=0.02)
+    assert figures["column_change"] == pytest.approx(-3.0, abs=1e-6)
+    assert figures["adc_offset"] == pytest.approx(-0.7, abs=0.02)
     waves = synthetic_row(signal=0.0, feedthrough=0.003, offset=-0.0007)
-    assert offsets_mv(waves, row_times(waves, VDD))[0] == pytest.approx(-0.7, abs=0.02)
+    figures = offsets_mv(waves, row_times(waves, VDD), 1.0)
+    assert figures["adc_offset"] == pytest.approx(-0.7, abs=0.02)
+    assert figures["offset"] == pytest.approx(2.3, abs=0.02)
 
 
-def test_raw_offset_is_the_reset_trip_less_the_arm_step():
+def test_raw_offset_is_taken_at_the_balance_point_without_the_delay():
+    # 245 ns of comparator delay is 24.5 mV of ramp, which the output's fall would include. The
+    # armed level is read half a sample late, 0.05 mV of ramp.
+    waves = synthetic_row(signal=0.0, raw=0.0012, delay=245e-9)
+    figures = offsets_mv(waves, row_times(waves, VDD), 1.0)
+    assert figures["raw"] == pytest.approx(1.2, abs=0.06)
+    assert figures["offset"] == pytest.approx(0.0, abs=0.02)
+    waves = synthetic_row(signal=0.0, raw=-0.0012, delay=245e-9)
+    assert offsets_mv(waves, row_times(waves, VDD), 1.0)["raw"] == pytest.approx(-1.2, abs=0.06)
+
+
+def test_raw_offset_is_taken_where_the_inputs_regain_their_autozero_difference():
+    for stored in (0.004, -0.004):
+        waves = synthetic_row(signal=0.0, raw=0.0012, stored=stored)
+        assert offsets_mv(waves, row_times(waves, VDD), 1.0)["raw"] == pytest.approx(1.2, abs=0.06)
+
+
+def test_raw_offset_takes_the_first_return_to_balance():
     waves = synthetic_row(signal=0.0, raw=0.0012)
-    offset, raw = offsets_mv(waves, row_times(waves, VDD))
-    assert raw == pytest.approx(1.2, abs=0.15)
-    assert offset == pytest.approx(0.0, abs=0.02)
-    waves = synthetic_row(signal=0.0, raw=-0.0012)
-    assert offsets_mv(waves, row_times(waves, VDD))[1] == pytest.approx(-1.2, abs=0.15)
+    time = waves["time"]
+    # The output's fall kicks sum back below hold, and the ramp brings it up again.
+    kick = (time > 2.9e-6) & (time < 3.0e-6)
+    waves["v(xcolumn.sum)"] = np.where(kick, 1.0, waves["v(xcolumn.sum)"])
+    assert offsets_mv(waves, row_times(waves, VDD), 1.0)["raw"] == pytest.approx(1.2, abs=0.06)
+
+
+def test_offset_fails_without_the_inputs_or_a_ratio():
+    waves = synthetic_row(signal=0.0)
+    times = row_times(waves, VDD)
+    for ratio in (0.0, -1.0, float("nan")):
+        with pytest.raises(MeasureError):
+            offsets_mv(waves, times, ratio)
+    del waves["v(xcolumn.xcomparator.hold)"]
+    with pytest.raises(MeasureError, match="hold"):
+        offsets_mv(waves, times, 1.0)
+    # Sum that never reaches hold in the reset count.
+    waves = synthetic_row(signal=0.0)
+    waves["v(xcolumn.sum)"] = np.full_like(waves["time"], 0.9)
+    with pytest.raises(MeasureError):
+        offsets_mv(waves, times, 1.0)
+
+
+# COUPLING RATIO
+
+def probed_lines(ratio, ramp_gain=0.42, leak=0.05, hold_leak=0.01, drift=20.0):
+    """Both probe windows on a 0.25 ns grid.
+
+    Sum moves ramp_gain per volt of ramp and ratio times that per volt of column. Each drive
+    leaks onto the other line and onto hold, and the floating nodes drift.
+    """
+    (ramp_start, ramp_stop), (column_start, column_stop) = PROBE_WINDOWS["ramp"], PROBE_WINDOWS["column"]
+    time = np.arange(ramp_start - 0.3e-6, column_stop + 0.1e-6, 0.25e-9)
+    omega = 2 * math.pi * PROBE_FREQUENCY
+    ramp_drive = 0.02 * np.sin(omega * time) * ((time > ramp_start - 0.1e-6) & (time < ramp_stop))
+    column_drive = 0.02 * np.sin(omega * time + 0.3) * ((time > column_start - 0.1e-6) & (time < column_stop))
+    ramp = 0.3 + ramp_drive + leak * column_drive
+    column = -0.01 + column_drive + leak * np.cos(omega * time) * ramp_drive
+    settling = drift * (time - time[0]) ** 2
+    hold = 0.9 + settling + hold_leak * (ramp - 0.3)
+    total = 0.95 - 0.5 * settling + ramp_gain * ((ramp - 0.3) + ratio * (column + 0.01))
+    return {"time": time, "v(ramp)": ramp, "v(col)": column, "v(xcolumn.sum)": total,
+            "v(xcolumn.xcomparator.hold)": hold}
+
+
+def test_coupling_ratio_of_known_lines():
+    # Hold follows the ramp by hold_leak, so the input sees ramp_gain less that per volt of ramp.
+    for ratio in (0.9996, 1.0004, 2.0, 0.5):
+        measured = coupling_ratio(probed_lines(ratio, hold_leak=0.0))
+        assert measured == pytest.approx(ratio, rel=1e-5)
+    measured = coupling_ratio(probed_lines(1.0, hold_leak=0.02))
+    assert measured == pytest.approx(0.42 / 0.40, rel=1e-5)
+
+
+def test_coupling_ratio_fails_on_swapped_or_missing_drives():
+    swapped = {"ramp": PROBE_WINDOWS["column"], "column": PROBE_WINDOWS["ramp"]}
+    with pytest.raises(MeasureError, match="too little"):
+        coupling_ratio(probed_lines(1.0), windows=swapped)
+    lines = probed_lines(1.0)
+    lines["v(col)"] = np.full_like(lines["time"], -0.01)
+    with pytest.raises(MeasureError):
+        coupling_ratio(lines)
+    lines = probed_lines(1.0)
+    del lines["v(xcolumn.sum)"]
+    with pytest.raises(MeasureError, match="sum"):
+        coupling_ratio(lines)
+    lines = probed_lines(1.0)
+    early = lines["time"] < PROBE_WINDOWS["column"][1] - 0.1e-6
+    lines = {name: wave[early] for name, wave in lines.items()}
+    with pytest.raises(MeasureError, match="outside the run"):
+        coupling_ratio(lines)
+
+
+def test_coupling_ratio_fails_when_sum_moves_against_a_line():
+    with pytest.raises(MeasureError, match="positive"):
+        coupling_ratio(probed_lines(-1.0))
 
 
 def test_row_read_through_signal_trip_only():

@@ -45,9 +45,9 @@ the schematic". The datasheet, `doc/datasheet.rst`, gives the breakdowns.
 | small_step, own row (100 mV step, code less step) | -3 to 3 LSB, ff_hot | | | -1.02 | column |
 | exposure_kept, own row (conversion.code) | 397 to 403 LSB, tt | 400 | | | column |
 | active_power (conversion.power_uw) | at most 70 uW, tt | 44.2 | | | column |
-| column_offset (sigma of 30 samples) | at most 0.5 mV | 0.0178 | | | column |
+| column_offset (trip difference at zero light over the coupling ratio, sigma of 30 samples) | at most 0.5 mV | 0.0178 | | | column |
 | column_offset_stretch | at most 0.29 mV | 0.0178 | | | column |
-| raw_comparator_offset (sigma of 30 samples) | printed | 1.20 | | | column |
+| raw_comparator_offset (ramp at the reset count's balance point, sigma of 30 samples) | printed | 1.20 | | | column |
 | noise (.noise estimate) | at most 0.6 LSB | 0.352 | 0.294 | 0.444 | column |
 | wake | at most 5 us | 2.02 | 2.02 | 2.02 | column |
 | powerdown_current | at most 200 nA, ff_hot | | | 22.2 | column |
@@ -107,7 +107,7 @@ last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that all that failed
 | `rtl/` | counter, sequencer, their top, and the d_cosim wrapper, in SystemVerilog |
 | `model/` | the numpy error and noise model of the column |
 | `flow/` | the logic's OpenROAD flow: config.mk, its constraints and one short run script |
-| `benches/` | ngspice benches, their post scripts, the measurement code, the model's block benches, and the logic's self-checking testbench and reset test (`benches/logic/`) |
+| `benches/` | ngspice benches, their post scripts, the measurement code, the floorplan bench that reads the drawn GDS, the model's block benches, and the logic's self-checking testbench and reset test (`benches/logic/`) |
 | `signoff/` | the sign-off configurations of the column and the drawn comparator, the locked limits and the pending list |
 | `crossings/` | configurations of the crossing and full-scale runs, kept out of CI, and their table generator |
 | `tests/` | pytest cases of the measurement code, the model and the logic and flow readers, their hand-written inputs (`tests/cases/`), and planted faults (`tests/faults/`) |
