@@ -39,7 +39,7 @@ build/logic/column_logic_bench.vvp: $(RTL)
 # Magic draws each block from the kit's generators; the GDS and LEF stay under build/.
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
-LAYOUTS := comparator column_source column_source_tile
+LAYOUTS := comparator column_source column_tile
 
 layout: $(LAYOUTS:%=build/layout/%.gds) build/layout/column_source.lef
 
@@ -51,11 +51,11 @@ build/layout/%.gds: layout/%.tcl
 	@test -s $@ || { echo "Magic wrote no $@"; tail -20 build/layout/$*.log; exit 1; }
 	@grep area_um2 build/layout/$*.log
 
-# The sink's script writes its LEF beside the GDS, and the tile reads the sink's GDS.
+# Each block's script writes its LEF beside the GDS, and the tile reads both blocks' GDS.
 build/layout/column_source.lef: build/layout/column_source.gds
 	@test -s $@ || { echo "Magic wrote no $@"; exit 1; }
 
-build/layout/column_source_tile.gds: build/layout/column_source.gds
+build/layout/column_tile.gds: build/layout/comparator.gds build/layout/column_source.gds
 
 layout-png: build/layout/comparator.gds
 	$(PYTHON_EXE) layout/comparator_png.py $< doc/comparator.png
