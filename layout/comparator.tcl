@@ -14,8 +14,10 @@ proc rect {layer x1 y1 x2 y2} {
 # Wires: met1 and met3 vertical, met2 horizontal
 proc m1 {x y1 y2 {w 0.26}} { rect m1 [expr {$x-$w/2}] $y1 [expr {$x+$w/2}] $y2 }
 proc m2 {y x1 x2 {w 0.3}} { rect m2 [expr {min($x1,$x2)-0.2}] [expr {$y-$w/2}] [expr {max($x1,$x2)+0.2}] [expr {$y+$w/2}] }
+proc m2v {x y1 y2 {w 0.3}} { rect m2 [expr {$x-$w/2}] $y1 [expr {$x+$w/2}] $y2 }
 proc m3 {x y1 y2 {w 0.4}} { rect m3 [expr {$x-$w/2}] [expr {min($y1,$y2)-0.2}] [expr {$x+$w/2}] [expr {max($y1,$y2)+0.2}] }
-proc m4 {x y1 y2 {w 1.0}} { rect m4 [expr {$x-$w/2}] $y1 [expr {$x+$w/2}] $y2 }
+proc m4 {x y1 y2 {w 0.4}} { rect m4 [expr {$x-$w/2}] [expr {min($y1,$y2)}] [expr {$x+$w/2}] [expr {max($y1,$y2)}] }
+proc m4h {y x1 x2 {w 0.6}} { rect m4 [expr {min($x1,$x2)}] [expr {$y-$w/2}] [expr {max($x1,$x2)}] [expr {$y+$w/2}] }
 
 proc via1 {x y} {
     rect via1 [expr {$x-0.13}] [expr {$y-0.13}] [expr {$x+0.13}] [expr {$y+0.13}]
@@ -32,10 +34,8 @@ proc via3 {x y} {
     rect m3 [expr {$x-0.22}] [expr {$y-0.3}] [expr {$x+0.22}] [expr {$y+0.3}]
     rect m4 [expr {$x-0.25}] [expr {$y-0.25}] [expr {$x+0.25}] [expr {$y+0.25}]
 }
-proc via4 {x y} {
-    box [expr {$x-0.59}]um [expr {$y-0.59}]um [expr {$x+0.59}]um [expr {$y+0.59}]um
-    sky130::via4_draw
-}
+# Met2 to met4 at one point
+proc stack24 {x y} { via2 $x $y; via3 $x $y }
 
 # Vertical met3 line with a via2 at each listed height
 proc trunk {x ys} {
@@ -52,6 +52,14 @@ proc tapstrip {type x1 x2 y} {
         box grow e 0.04um; box grow w 0.04um; paint nsd
     }
 }
+proc mcon {x y} { rect mcon [expr {$x-0.085}] [expr {$y-0.085}] [expr {$x+0.085}] [expr {$y+0.085}] }
+
+# Supply track over a tap strip, tied to it at the listed places
+proc supply_track {type x1 x2 y {ties {}}} {
+    tapstrip $type $x1 $x2 $y
+    m2 $y [expr {$x1+0.2}] [expr {$x2-0.2}]
+    foreach x $ties { mcon $x $y; via1 $x $y }
+}
 
 # Port label; a small square of the label's metal is painted under it, in this cell.
 proc pin_label {name layer x y} {
@@ -60,21 +68,33 @@ proc pin_label {name layer x y} {
     label $name center $layer
     port make
 }
+# Port label over a whole rectangle of metal
+proc pin_rect {name layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    label $name center $layer
+    port make
+}
 
 # DEVICES
-# Every transistor is the kit's generator cell, placed by the centre of its diffusion.
-# gate is the side of its poly contact (top or bottom); flip puts the drain on the east.
+# Every transistor is the kit's generator cell, placed by the centre of its diffusion, and
+# devices of equal size share one generated cell. gate is the side of its poly contact
+# (top or bottom); flip puts the drain on the east.
 array set dev {}
+array set gencells {}
 proc device {name model w l nf x ybot gate {flip 0}} {
-    global dev
+    global dev gencells
     set type [string index $model 0]
     set topc [expr {$gate eq "top"}]
-    set cell [magic::gencell_makecell sky130::sky130_fd_pr__$model w $w l $l nf $nf \
-                  guard 0 topc $topc botc [expr {1-$topc}]]
+    set key "$model $w $l $nf $topc"
+    if {![info exists gencells($key)]} {
+        set gencells($key) [magic::gencell_makecell sky130::sky130_fd_pr__$model w $w l $l nf $nf \
+                                guard 0 topc $topc botc [expr {1-$topc}]]
+    }
     load comparator
     set y [expr {$ybot + $w/2.0}]
     box ${x}um ${y}um ${x}um ${y}um
-    if {$flip} { getcell $cell h child 0 0 } else { getcell $cell child 0 0 }
+    if {$flip} { getcell $gencells($key) h child 0 0 } else { getcell $gencells($key) child 0 0 }
     identify $name
     set dev($name) [list $type $w $l $nf $x $ybot $gate $flip]
 }
@@ -113,6 +133,23 @@ proc sd_track {name term ytrack} {
     }
 }
 
+# Drain or source strip to a supply track, tied to the tap strip under it
+proc sd_supply {name term ytrack} {
+    sd_track $name $term $ytrack
+    foreach xs [strips $name $term] { mcon $xs $ytrack }
+}
+
+# Drain or source strip onto a tap strip (with its track) on the side opposite the gate
+proc sd_tap {name term ytap} {
+    global dev
+    lassign $dev($name) type w l nf x ybot gate
+    foreach xs [strips $name $term] {
+        if {$gate eq "top"} { m1 $xs [expr {$ytap-0.15}] [expr {$ybot+0.1}] } else {
+            m1 $xs [expr {$ybot+$w-0.1}] [expr {$ytap+0.15}] }
+        mcon $xs $ytap
+    }
+}
+
 # Gate contact to a met2 track; dx moves the stub along a long gate
 proc gate_track {name ytrack {dx 0}} {
     global dev
@@ -147,472 +184,600 @@ proc short_dummy {name} {
         rect m1 $x1 [expr {$yg-0.115}] $x2 [expr {$ybot+0.2}] }
 }
 
-# Drain or source straight down to the vss rail
-proc sd_rail {name term} {
-    global dev rail
-    lassign $dev($name) type w l nf x ybot
-    foreach xs [strips $name $term] { m1 $xs [expr {$rail-0.1}] [expr {$ybot+0.1}] }
-}
+# TRANSISTOR ROWS (bottom of each row's diffusion) AND THE TRACKS BETWEEN THEM
+# Second stage and control buffers on the substrate (vss) and in the n-well (vdd)
+set rail7 19.0
+array set t7 {a 19.6 b 20.05}
+set row7 20.6
+array set g7 {a 23.35 b 23.85}
+set vss6 24.4
+array set t6 {a 24.9 b 25.4 c 25.9 d 26.4}
+set row6 26.9
+array set t56 {a 29.7 b 30.15 c 30.6 d 31.3 e 31.75}
+set row5 32.6
+array set t45 {a 35.0 b 35.5 c 36.0 d 36.5 vdd 37.0 e 37.55 f 38.05 g 38.55 h 39.05}
+set row4b 39.55
+array set k {1 42.35 2 42.85 3 43.35 4 43.85 vdd 44.4 first 44.9 mirror 45.4}
+set row4 45.9
+set nwell_bottom 31.0
+set nwell_top 48.3
 
-# Drain or source to a tap strip under it
-proc sd_tap {name term ytap} {
-    global dev
-    lassign $dev($name) type w l nf x ybot gate
-    set xs [lindex [strips $name $term] 0]
-    if {$gate eq "top"} { m1 $xs [expr {$ytap-0.15}] [expr {$ybot+0.1}] } else {
-        m1 $xs [expr {$ybot+$w-0.1}] [expr {$ytap+0.15}] }
-    rect mcon [expr {$xs-0.085}] [expr {$ytap-0.085}] [expr {$xs+0.085}] [expr {$ytap+0.085}]
-}
+# First stage's p-well (vssa) inside the deep n-well, from the T-switches up to the tail sources
+array set ta {mirror_gate 47.75 vssa 48.9 2 49.4 3 49.9 4 50.4}
+set rowtr 50.9
+array set tf {az 53.75 shield1 54.25 hold 54.75 shield2 55.25 sum 55.75}
+set rowpb 56.5
+array set tg {b_first 59.0 b_tail 59.5 b_mirror 60.0 a_mirror 60.5 a_tail 61.0 a_first 61.5}
+set rowpa 62.0
+array set th {sum 64.85 vssa 65.35 hold 65.85 tail_mid 66.4 tail 66.9}
+set rowc1 67.4
+array set td {gate 72.25 vssa 72.75 tail_mid 73.25 replica_mid 73.75 quiet 74.25 tail 74.75}
+set rowc2 75.25
+array set tc {gate 80.1 vssa 80.6 tail_mid 81.1}
+set rowt1 81.6
+array set tb {gate 90.45 vssa 90.95 tail_mid 91.45 replica_mid 91.95}
+set rowt2 92.45
+set tp_gate 101.3
+set dnw_x1 3.2
+set dnw_x2 16.8
+set dnw_bottom 47.2
+set dnw_top 102.4
+set pwell_x1 4.6
+set pwell_x2 15.4
 
-# Tap strip to a met2 track or met3 trunk through a stack at x
-proc tap_stack {x ytap {trunk 0}} {
-    rect mcon [expr {$x-0.085}] [expr {$ytap-0.085}] [expr {$x+0.085}] [expr {$ytap+0.085}]
-    via1 $x $ytap
-    if {$trunk} { via2 $x $ytap }
-}
-
-# CAPACITOR UNITS
-# Columns left to right: dummy, Cpix/Cramp (sum), Chold (hold), dummy. The left half is
-# mirrored, so every bottom-plate contact faces away from the held line between the columns.
-set cap_cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 5 l 5]
-load comparator
-array set cap_x {west 4.23 sum 12.23 hold 18.77 east 26.77}
-array set cap_flip {west 1 sum 1 hold 0 east 0}
-set cap_pitch 6.54
-set cap_row6 48.4
-proc cap_y {row} { global cap_pitch cap_row6; expr {$cap_row6 + (6-$row)*$cap_pitch} }
-
-# Strip of the bottom-plate contact, as {x1 x2}
-proc cap_strip {column} {
-    global cap_x cap_flip
-    set x $cap_x($column)
-    if {$cap_flip($column)} { return [list [expr {$x-4.14}] [expr {$x-3.66}]] }
-    return [list [expr {$x+3.66}] [expr {$x+4.14}]]
-}
-proc cap_plate {column} {
-    global cap_x cap_flip
-    set x $cap_x($column)
-    if {$cap_flip($column)} { return [list [expr {$x-4.16}] [expr {$x+2.7}]] }
-    return [list [expr {$x-2.7}] [expr {$x+4.16}]]
-}
-
-proc cap_unit {column row} {
-    global cap_cell cap_x cap_flip
-    set y [cap_y $row]
-    if {$cap_flip($column)} {
-        set x [expr {$cap_x($column) - 0.73}]
-        box ${x}um ${y}um ${x}um ${y}um
-        getcell $cap_cell h child 0 0
-    } else {
-        set x [expr {$cap_x($column) + 0.73}]
-        box ${x}um ${y}um ${x}um ${y}um
-        getcell $cap_cell child 0 0
-    }
-    identify c_${column}_$row
-}
-
-# Top plate to its own bottom-plate contact: a shorted dummy
-proc cap_tie {column row} {
-    global cap_x
-    set y [cap_y $row]
-    lassign [cap_strip $column] s1 s2
-    set x $cap_x($column)
-    if {$s1 < $x} { rect m4 [expr {$s1+0.05}] [expr {$y-0.5}] [expr {$x-2.0}] [expr {$y+0.5}] } else {
-        rect m4 [expr {$x+2.0}] [expr {$y-0.5}] [expr {$s2-0.05}] [expr {$y+0.5}] }
-}
-
-# Bottom plates of the same net joined in met3
-proc cap_join_rows {column row1 row2} {
-    lassign [cap_plate $column] x1 x2
-    rect m3 $x1 [expr {[cap_y $row2]+2.6}] $x2 [expr {[cap_y $row1]-2.6}]
-}
-proc cap_join_columns {column1 column2 row} {
-    set y [cap_y $row]
-    rect m3 [lindex [cap_plate $column1] 1] [expr {$y-2.7}] [lindex [cap_plate $column2] 0] [expr {$y+2.7}]
-}
-
-foreach column {west sum hold east} {
-    for {set row 0} {$row <= 6} {incr row} { cap_unit $column $row }
-}
-
-# DUMMY RING
-# West column on vss, east column on vssa. The bottom units under the sum and hold columns
-# are shorted onto sum and hold, so the two spines pass through them.
-for {set row 0} {$row <= 6} {incr row} {
-    cap_tie west $row
-    cap_tie east $row
-    if {$row > 0} { cap_join_rows west [expr {$row-1}] $row; cap_join_rows east [expr {$row-1}] $row }
-}
-cap_tie sum 6
-cap_tie hold 6
-
-# BAND-LIMITING CAPACITOR (row 0, first over vdd)
-# first leaves over the top of the array and comes down the east lane in met4. vdd comes
-# down in met5 over the west dummies, apart from the Cramp link.
-set band_y [cap_y 0]
-cap_join_columns sum hold 0
-rect m4 14.0 [expr {$band_y-0.5}] 17.0 [expr {$band_y+0.5}]
-rect m4 20.2 $band_y 20.8 [expr {$band_y+3.7}]
-rect m4 20.2 [expr {$band_y+3.1}] 23.8 [expr {$band_y+3.7}]
-rect m4 23.4 41.0 23.8 [expr {$band_y+3.7}]
-set band_pad [expr {[lindex [cap_strip sum] 0] + 0.24}]
-via4 $band_pad $band_y
-rect m5 0.9 [expr {$band_y-0.8}] [expr {$band_pad+0.71}] [expr {$band_y+0.8}]
-rect m5 0.9 44.1 2.5 [expr {$band_y+0.8}]
-via4 1.7 44.9
-
-# SECOND STAGE'S HELD CAPACITOR (row 1, bottoms on vss through the west column)
-cap_join_columns west sum 1
-cap_join_columns sum hold 1
-set held_y [cap_y 1]
-rect m4 14.0 [expr {$held_y-0.5}] 17.0 [expr {$held_y+0.5}]
-
-# CHOLD (rows 2 to 5, bottoms on vssa with the east column)
-foreach row {2 3 4 5} { cap_join_columns hold east $row }
-foreach row {3 4 5} { cap_join_rows hold [expr {$row-1}] $row }
-
-# CPIX (rows 3 and 4) AND CRAMP (rows 2 and 5)
-cap_join_rows sum 3 4
-# The two Cramp units are joined in met5 over the west dummies, away from the sum plates.
-set ramp_x 5.0
-set ramp_pad [expr {[lindex [cap_strip sum] 0] - 0.49}]
-foreach row {2 5} {
-    set y [cap_y $row]
-    rect m4 $ramp_pad [expr {$y-0.59}] [expr {[lindex [cap_strip sum] 0]+0.1}] [expr {$y+0.59}]
-    via4 $ramp_pad $y
-    rect m5 [expr {$ramp_x-0.8}] [expr {$y-0.8}] [expr {$ramp_pad+0.71}] [expr {$y+0.8}]
-}
-rect m5 [expr {$ramp_x-0.8}] [expr {[cap_y 5]-0.8}] [expr {$ramp_x+0.8}] [expr {[cap_y 2]+0.8}]
-
-# ROWS (bottom of each row's diffusion) AND THE TRACKS OF THE CHANNELS BETWEEN THEM
-set row6 3.1;   set row5 8.8;   set row4 15.75; set row3 21.15; set row2 33.0; set row1 40.35
-set rail 0.45
-array set track6 {a 1.1 b 1.6 c 2.1 d 2.6}
-array set track56 {a 5.9 b 6.35 c 6.8 d 7.5 e 7.95}
-array set track45 {a 11.2 b 11.7 c 12.2 d 12.7 vdd 13.2 e 13.75 f 14.25 g 14.75 h 15.25}
-array set track3 {a 17.65 b 18.15 c 18.65 tap 19.15 d 19.65 e 20.15 f 20.65}
-array set track2 {a 30.0 tap 30.5 b 31.0 c 31.5 d 32.0 e 32.5}
-array set track1 {a 37.85 tap 38.35 b 38.85 c 39.35 d 39.85}
-array set track0 {a 43.25 b 43.75 c 44.25}
-set deep_nwell_top 43.8
-set deep_nwell_bottom 5.9
-
-# ROW 1: INPUT PAIR AND THE NMOS HALVES OF THE T-SWITCHES (deep n-well, vssa)
-# Pair units A B B A between dummies, each half of M1 or M2; the hold side mirrors the fb side.
-device m13 nfet_01v8_lvt 2 0.15 1 6.7 $row1 top 1
-device m11 nfet_01v8_lvt 2 0.15 1 7.9 $row1 top 1
-device pair_dummy_w nfet_01v8_lvt 2 1 1 10.25 $row1 top
-device m1a nfet_01v8_lvt 2 1 1 12.35 $row1 top
-device m2a nfet_01v8_lvt 2 1 1 14.45 $row1 top
-device m2b nfet_01v8_lvt 2 1 1 16.55 $row1 top 1
-device m1b nfet_01v8_lvt 2 1 1 18.65 $row1 top 1
-device pair_dummy_e nfet_01v8_lvt 2 1 1 20.75 $row1 top 1
-device m16 nfet_01v8_lvt 2 0.15 1 23.1 $row1 top
-device m18 nfet_01v8_lvt 2 0.15 1 24.3 $row1 top
-
-# ROW 2: TAIL CASCODES, THREE UNITS AND THE REPLICA'S (deep n-well, vssa)
-device cascode_dummy_w nfet_01v8 4 0.5 2 10.0 $row2 top
-device m5 nfet_01v8 4 0.5 2 12.2 $row2 top
-device m25 nfet_01v8 4 0.5 2 14.4 $row2 top
-device m7 nfet_01v8 4 0.5 2 16.6 $row2 top
-device m9 nfet_01v8 4 0.5 2 18.8 $row2 top
-device cascode_dummy_e nfet_01v8 4 0.5 2 21.0 $row2 top
-
-# ROW 3: TAIL SOURCES, THREE UNITS AND THE REPLICA'S, AND THE PD INVERTER'S NMOS
-device tail_dummy_w nfet_01v8 8 2 1 8.0 $row3 top
-device m6 nfet_01v8 8 2 1 11.0 $row3 top
-device m26 nfet_01v8 8 2 1 14.0 $row3 top
-device m8 nfet_01v8 8 2 1 17.0 $row3 top
-device m10 nfet_01v8 8 2 1 20.0 $row3 top
-device tail_dummy_e nfet_01v8 8 2 1 23.0 $row3 top
-device m22 nfet_01v8 0.5 0.5 1 26.0 $row3 top
-
-# ROW 4: MIRROR AND THE PMOS HALVES OF THE T-SWITCHES (n-well inside the deep n-well)
-device m15 pfet_01v8_lvt 0.42 0.35 1 3.5 $row4 top 1
-device m14 pfet_01v8_lvt 1 0.35 1 4.7 $row4 top
-device m12 pfet_01v8_lvt 1 0.35 1 5.9 $row4 top
-device mirror_dummy_w pfet_01v8_lvt 1 2 1 8.25 $row4 top
-device m3a pfet_01v8_lvt 1 2 1 11.15 $row4 top
-device m4a pfet_01v8_lvt 1 2 1 14.05 $row4 top
-device m4b pfet_01v8_lvt 1 2 1 16.95 $row4 top 1
-device m3b pfet_01v8_lvt 1 2 1 19.85 $row4 top 1
-device mirror_dummy_e pfet_01v8_lvt 1 2 1 22.75 $row4 top 1
-device m17 pfet_01v8_lvt 1 0.35 1 25.1 $row4 top 1
-device m19 pfet_01v8_lvt 1 0.35 1 26.3 $row4 top 1
-device m20 pfet_01v8_lvt 0.42 0.35 1 27.5 $row4 top 1
+# ROW 7: HELD LEVEL REPLICA'S DIODE AND ITS SWITCH (substrate)
+device second_m11 nfet_01v8_lvt 0.42 0.15 1 11.0 $row7 top
+device second_m13 nfet_01v8 2 2 1 14.0 $row7 top
 
 # ROWS 5 AND 6: CONTROL BUFFERS AND SECOND STAGE, PMOS ABOVE NMOS
 # Facing gates that carry the same net are joined straight across the channel.
-device pd_p pfet_01v8 0.5 0.5 1 2.0 $row5 bottom
-device pdb_p pfet_01v8 0.5 0.5 1 3.4 $row5 bottom
-device az_p pfet_01v8 1 0.5 1 4.8 $row5 bottom
-device azb_p pfet_01v8 1 0.5 1 6.2 $row5 bottom
-device tie_p pfet_01v8 0.5 0.5 1 7.6 $row5 bottom
-device second_m4 pfet_01v8_lvt 1 0.35 1 11.4 $row5 bottom
-device second_m10 pfet_01v8_lvt 1 0.35 1 12.6 $row5 bottom
-device second_m1 pfet_01v8_lvt 2 2 1 14.7 $row5 bottom
-device second_m7 pfet_01v8 1 0.5 1 16.9 $row5 bottom
-device m21 pfet_01v8 0.5 0.5 1 18.3 $row5 bottom
-device m23 pfet_01v8 0.5 0.5 1 19.7 $row5 bottom
-device m24 pfet_01v8_lvt 1.34 2 1 21.9 $row5 bottom
-device second_m12 pfet_01v8_lvt 2 2 1 25.0 $row5 bottom
+device pd_p pfet_01v8 0.5 0.5 1 1.5 $row5 bottom
+device pdb_p pfet_01v8 0.5 0.5 1 2.9 $row5 bottom
+device az_p pfet_01v8 1 0.5 1 4.3 $row5 bottom
+device azb_p pfet_01v8 1 0.5 1 5.7 $row5 bottom
+device tie_p pfet_01v8 0.5 0.5 1 7.1 $row5 bottom
+device second_m4 pfet_01v8_lvt 1 0.35 1 10.9 $row5 bottom
+device second_m10 pfet_01v8_lvt 1 0.35 1 12.1 $row5 bottom
+device second_m1 pfet_01v8_lvt 2 2 1 14.2 $row5 bottom
+device second_m7 pfet_01v8 1 0.5 1 16.4 $row5 bottom
 
-device pd_n nfet_01v8 0.5 0.5 1 2.0 $row6 top
-device pdb_n nfet_01v8 0.5 0.5 1 3.4 $row6 top
-device az_n nfet_01v8 0.5 0.5 1 4.8 $row6 top
-device azb_n nfet_01v8 0.5 0.5 1 6.2 $row6 top
-device tie_n nfet_01v8 0.5 0.5 1 7.6 $row6 top
-device second_m5 nfet_01v8 0.5 0.5 1 9.0 $row6 top
-device second_m11 nfet_01v8_lvt 0.42 0.15 1 22.5 $row6 top
-device second_m3 nfet_01v8_lvt 2 0.15 1 11.4 $row6 top 1
-device second_m9 nfet_01v8_lvt 2 0.15 1 12.6 $row6 top 1
-device second_m2 nfet_01v8 2 2 1 14.7 $row6 top
-device second_m8 nfet_01v8 0.5 0.5 1 16.9 $row6 top
-device second_m6 nfet_01v8 0.5 0.5 1 18.3 $row6 top
-device second_m13 nfet_01v8 2 2 1 25.0 $row6 top
+device pd_n nfet_01v8 0.5 0.5 1 1.5 $row6 top
+device pdb_n nfet_01v8 0.5 0.5 1 2.9 $row6 top
+device az_n nfet_01v8 0.5 0.5 1 4.3 $row6 top
+device azb_n nfet_01v8 0.5 0.5 1 5.7 $row6 top
+device tie_n nfet_01v8 0.5 0.5 1 7.1 $row6 top
+device second_m5 nfet_01v8 0.5 0.5 1 8.5 $row6 top
+device second_m3 nfet_01v8_lvt 2 0.15 1 10.9 $row6 top 1
+device second_m9 nfet_01v8_lvt 2 0.15 1 12.1 $row6 top 1
+device second_m2 nfet_01v8 2 2 1 14.2 $row6 top
+device second_m8 nfet_01v8 0.5 0.5 1 16.4 $row6 top
+device second_m6 nfet_01v8 0.5 0.5 1 17.8 $row6 top
 
-# WELLS AND TAPS
-# The deep n-well holds the first stage's p-well (vssa) and every PMOS; the ring's
-# n-well is widened over rows 4 and 5.
-box 0.4um ${deep_nwell_bottom}um 30.6um ${deep_nwell_top}um
-sky130::deep_nwell_draw
-rect nwell 0.0 [expr {$deep_nwell_bottom-0.4}] 31.0 17.4
+# ROW 4B: PMOS HALVES OF THE T-SWITCHES, MIRRORED ABOUT THE AXIS, AND THE FIRST STAGE'S OTHER PMOS
+device m15 pfet_01v8_lvt 0.42 0.35 1 1.4 $row4b top
+device m14 pfet_01v8_lvt 1 0.35 1 2.6 $row4b top 1
+device m12 pfet_01v8_lvt 1 0.35 1 3.8 $row4b top
+device m21 pfet_01v8 0.5 0.5 1 6.1 $row4b top
+device m23 pfet_01v8 0.5 0.5 1 7.75 $row4b top
+device m24 pfet_01v8_lvt 1.34 2 1 10.0 $row4b top
+device second_m12 pfet_01v8_lvt 2 2 1 13.0 $row4b top
+device m17 pfet_01v8_lvt 1 0.35 1 16.2 $row4b top 1
+device m19 pfet_01v8_lvt 1 0.35 1 17.4 $row4b top
+device m20 pfet_01v8_lvt 0.42 0.35 1 18.6 $row4b top 1
 
-tapstrip p 0.4 30.6 $rail
-rect m1 0.2 [expr {$rail-0.2}] 30.8 [expr {$rail+0.2}]
-for {set x 0.6} {$x < 30.5} {set x [expr {$x+1.0}]} {
-    rect mcon [expr {$x-0.085}] [expr {$rail-0.085}] [expr {$x+0.085}] [expr {$rail+0.085}]
+# ROW 4: MIRROR, HALVES A B B A BETWEEN DUMMIES
+device dummy_mirror_w pfet_01v8_lvt 1 2 1 2.75 $row4 top
+device m3a pfet_01v8_lvt 1 2 1 5.65 $row4 top
+device m4a pfet_01v8_lvt 1 2 1 8.55 $row4 top
+device m4b pfet_01v8_lvt 1 2 1 11.45 $row4 top 1
+device m3b pfet_01v8_lvt 1 2 1 14.35 $row4 top 1
+device dummy_mirror_e pfet_01v8_lvt 1 2 1 17.25 $row4 top 1
+
+# T ROW: NMOS HALVES OF THE T-SWITCHES, MIRRORED, AND THE PD INVERTER'S NMOS
+device m13 nfet_01v8_lvt 2 0.15 1 5.2 $rowtr top 1
+device m11 nfet_01v8_lvt 2 0.15 1 6.4 $rowtr top 1
+device m22 nfet_01v8 0.5 0.5 1 10.0 $rowtr top
+device m16 nfet_01v8_lvt 2 0.15 1 13.6 $rowtr top
+device m18 nfet_01v8_lvt 2 0.15 1 14.8 $rowtr top
+
+# INPUT PAIR, CROSS-COUPLED IN TWO ROWS BETWEEN DUMMIES
+# Row b has its gates below, so that the pair's drains and sources of both rows share the
+# channel between them.
+device dummy_pair_bw nfet_01v8_lvt 2 1 1 6.85 $rowpb bottom
+device m2b nfet_01v8_lvt 2 1 1 8.95 $rowpb bottom
+device m1b nfet_01v8_lvt 2 1 1 11.05 $rowpb bottom 1
+device dummy_pair_be nfet_01v8_lvt 2 1 1 13.15 $rowpb bottom 1
+device dummy_pair_aw nfet_01v8_lvt 2 1 1 6.85 $rowpa top
+device m1a nfet_01v8_lvt 2 1 1 8.95 $rowpa top
+device m2a nfet_01v8_lvt 2 1 1 11.05 $rowpa top 1
+device dummy_pair_ae nfet_01v8_lvt 2 1 1 13.15 $rowpa top 1
+
+# TAIL CASCODES AND SOURCES, TWO ROWS EACH
+device dummy_cascode_1w nfet_01v8 4 0.5 2 6.7 $rowc1 top
+device m5 nfet_01v8 4 0.5 2 8.9 $rowc1 top
+device m7 nfet_01v8 4 0.5 2 11.1 $rowc1 top
+device dummy_cascode_1e nfet_01v8 4 0.5 2 13.3 $rowc1 top
+device dummy_cascode_2w nfet_01v8 4 0.5 2 6.7 $rowc2 top
+device m9 nfet_01v8 4 0.5 2 8.9 $rowc2 top
+device m25 nfet_01v8 4 0.5 2 11.1 $rowc2 top
+device dummy_cascode_2e nfet_01v8 4 0.5 2 13.3 $rowc2 top
+device dummy_tail_1 nfet_01v8 8 2 1 7.0 $rowt1 top
+device m6 nfet_01v8 8 2 1 10.0 $rowt1 top
+device m8 nfet_01v8 8 2 1 13.0 $rowt1 top
+device m10 nfet_01v8 8 2 1 7.0 $rowt2 top
+device m26 nfet_01v8 8 2 1 10.0 $rowt2 top
+device dummy_tail_2 nfet_01v8 8 2 1 13.0 $rowt2 top
+
+# WELLS
+# The deep n-well stays 3.2 um inside both side edges, so that it keeps its spacing to the
+# neighbour's. The PMOS rows' n-well runs across the strip and closes the ring below.
+rect dnwell $dnw_x1 $dnw_bottom $dnw_x2 $dnw_top
+rect nwell 0.0 $nwell_bottom 20.0 $nwell_top
+rect nwell [expr {$dnw_x1-0.4}] $nwell_top [expr {$dnw_x1+1.03}] [expr {$dnw_top+0.4}]
+rect nwell [expr {$dnw_x2-1.03}] $nwell_top [expr {$dnw_x2+0.4}] [expr {$dnw_top+0.4}]
+rect nwell [expr {$dnw_x1-0.4}] [expr {$dnw_top-1.03}] [expr {$dnw_x2+0.4}] [expr {$dnw_top+0.4}]
+
+# SUPPLY TRACKS OVER TAPS
+# vss: the row-7 tap and a track under row 6; vdd: one track under row 4b and one under row 4;
+# vssa: one track in each channel of the p-well.
+tapstrip p 13.5 19.0 $rail7
+supply_track p 0.9 19.1 $vss6 18.65
+supply_track n 0.9 19.1 $t45(vdd) {0.95 9.2}
+supply_track n 0.9 19.1 $k(vdd) 9.2
+supply_track p $pwell_x1 $pwell_x2 $ta(vssa)
+foreach y [list $th(vssa) $td(vssa) $tc(vssa) $tb(vssa)] {
+    supply_track p $pwell_x1 $pwell_x2 $y 4.9
 }
-tapstrip n 1.8 29.2 $track45(vdd)
-foreach y [list $track3(tap) $track2(tap) $track1(tap)] { tapstrip p 2.0 29.3 $y }
 
+# ROW 7
+sd_tap second_m13 s $rail7
+sd_track second_m13 d $t7(b)
+sd_track second_m11 s $t7(b)
+m2 $t7(b) 11.22 14.6
+sd_track second_m11 d $t7(a)
+m2 $t7(a) 10.2 10.78
+gate_track second_m11 $g7(a)
+m2 $g7(a) 6.705 11.0
+gate_track second_m13 $g7(b)
+m2 $g7(b) 14.0 14.6
 
-# POWER
-# vss: bottom rail and the row-6 sources; vdd: one track between rows 4 and 5 over an
-# n-tap strip; vssa: row-3 sources, the p-taps and the trunk from the east dummy column.
-foreach {name term} {pd_n s pdb_n s az_n s azb_n s tie_n s second_m5 s second_m2 s second_m8 s second_m6 s second_m13 s} { sd_rail $name $term }
-m2 $track45(vdd) 0.4 30.6
-foreach {name term} {pd_p s pdb_p s az_p s azb_p s tie_p s second_m1 s second_m7 s m21 s m23 s m24 d second_m12 s
-                     m3a s m4a s m4b s m3b s} {
-    sd_track $name $term $track45(vdd)
-    foreach xs [strips $name $term] {
-        rect mcon [expr {$xs-0.085}] [expr {$track45(vdd)-0.085}] [expr {$xs+0.085}] [expr {$track45(vdd)+0.085}]
-    }
+# ROW 6: SOURCES TO VSS, DRAINS BELOW
+foreach name {pd_n pdb_n az_n azb_n tie_n second_m5 second_m2 second_m8 second_m6} {
+    sd_supply $name s $vss6
 }
-foreach x {0.37 30.63} {
-    rect li [expr {$x-0.085}] [expr {$track45(vdd)-0.2}] [expr {$x+0.085}] [expr {$track45(vdd)+0.2}]
-    tap_stack $x $track45(vdd)
-}
-m3 29.1 $track3(d) [expr {[cap_y 6]-2.6}]
-m2 $track3(d) 9.145 29.1
-via2 29.1 $track3(d)
-tap_stack 28.6 $track3(tap)
-m2 $track3(d) 28.6 29.1
-tap_stack 29.1 $track2(tap) 1
-tap_stack 29.1 $track1(tap) 1
-foreach {name term} {m6 s m26 s m8 s m10 s m22 s tail_dummy_w s tail_dummy_e d} { sd_track $name $term $track3(d) }
-m3 0.6 $rail [expr {[cap_y 6]-2.6}]
-via2 0.6 $rail
-via1 0.6 $rail
-
-# DUMMIES
-foreach name {pair_dummy_w pair_dummy_e cascode_dummy_w cascode_dummy_e tail_dummy_w tail_dummy_e
-              mirror_dummy_w mirror_dummy_e} { short_dummy $name }
-sd_tap pair_dummy_w d $track1(tap)
-sd_tap pair_dummy_e d $track1(tap)
-sd_tap cascode_dummy_w s $track2(tap)
-sd_tap cascode_dummy_e s $track2(tap)
-sd_track mirror_dummy_w s $track45(vdd)
-sd_track mirror_dummy_e s $track45(vdd)
-
-# M24 DIODE
-# M24's gate joins its source beside the device.
-set yg [gate_y m24]
-rect m1 22.3 [expr {$yg-0.115}] 23.16 [expr {$row5+0.3}]
-
-# ABOVE ROW 1: ITS GATES, SUM AND HOLD FROM THE CAPACITOR SPINES
-foreach name {m13 m11 m16 m18} { gate_track $name $track0(a) }
-m2 $track0(a) 5.805 24.3
-foreach name {m1a m1b} { gate_track $name $track0(b) }
-m2 $track0(b) 12.23 18.77
-foreach name {m2a m2b} { gate_track $name $track0(c) }
-m2 $track0(c) 12.23 28.3
-via2 12.23 $track0(b)
-via3 12.23 $track0(b)
-via2 18.77 $track0(c)
-via3 18.77 $track0(c)
-
-# BETWEEN ROWS 1 AND 2: DRAINS AND SOURCES OF ROW 1, GATES OF ROW 2
-foreach name {m5 m25 m7 m9} { gate_track $name $track1(a) }
-m2 $track1(a) 12.2 30.8
-foreach {name term} {m2a d m2b d m16 d} { sd_track $name $term $track1(b) }
-m2 $track1(b) 13.805 23.6
-foreach {name term} {m13 s} { sd_track $name $term $track1(c) }
-m2 $track1(c) 2.3 6.48
-foreach {name term} {m11 d m1a d m1b d} { sd_track $name $term $track1(c) }
-m2 $track1(c) 8.12 20.705
-sd_track m18 s $track1(c)
-m2 $track1(c) 24.52 28.3
-foreach {name term} {m13 d m11 s} { sd_track $name $term $track1(d) }
-m2 $track1(d) 6.92 7.68
-foreach {name term} {m1a s m2a s m2b s m1b s} { sd_track $name $term $track1(d) }
-m2 $track1(d) 11.9 18.005
-foreach {name term} {m16 s m18 d} { sd_track $name $term $track1(d) }
-m2 $track1(d) 23.32 24.7
-
-# BETWEEN ROWS 2 AND 3: DRAINS AND SOURCES OF ROW 2, GATES OF ROW 3
-foreach name {m6 m26 m8 m10} { gate_track $name $track2(a) }
-m2 $track2(a) 11.0 30.8
-foreach {name term} {m5 s m7 s m9 s} { sd_track $name $term $track2(b) }
-m2 $track2(b) 12.2 18.8
-sd_track m25 s $track2(c)
-sd_track m25 d $track2(d)
-m2 $track2(d) 10.7 15.19
-foreach {name term} {m5 d m7 d m9 d} { sd_track $name $term $track2(e) }
-m2 $track2(e) 11.41 19.59
-
-# BETWEEN ROWS 3 AND 4: DRAINS AND SOURCES OF ROW 3, GATES OF ROW 4
-foreach name {m3a m4a m4b m3b} { gate_track $name $track3(a) }
-m2 $track3(a) 11.15 23.6
-foreach name {m14 m12 m17 m19} { gate_track $name $track3(b) }
-m2 $track3(b) 4.405 26.3
-foreach name {m15 m20} { gate_track $name $track3(c) }
-m2 $track3(c) 3.5 27.5
-foreach {name term} {m6 d m8 d m10 d} { sd_track $name $term $track3(e) }
-m2 $track3(e) 9.855 18.855
-sd_track m26 d $track3(f)
-m2 $track3(f) 12.855 14.4
-sd_track m22 d $track3(f)
-m2 $track3(f) 17.905 25.605
-set yg [gate_y m22]
-via1 26.0 $yg
-m2 $yg 26.0 26.6
-
-# BETWEEN ROWS 4 AND 5: DRAINS AND SOURCES OF BOTH
-sd_track m15 s $track45(e)
-sd_track m20 s $track45(e)
-sd_track m24 s $track45(e)
-m2 $track45(e) 3.18 27.18
-foreach {name term} {m15 d m14 s m12 d} { sd_track $name $term $track45(f) }
-m2 $track45(f) 3.82 7.2
-foreach {name term} {m17 d m19 s m20 d} { sd_track $name $term $track45(f) }
-m2 $track45(f) 24.7 27.82
-sd_track m14 d $track45(g)
-m2 $track45(g) 2.3 4.38
-foreach {name term} {m12 s m4a d m4b d} { sd_track $name $term $track45(g) }
-m2 $track45(g) 6.22 20.705
-sd_track m19 d $track45(g)
-m2 $track45(g) 26.62 28.3
-foreach {name term} {m3a d m3b d m17 s} { sd_track $name $term $track45(h) }
-m2 $track45(h) 10.005 24.78
-foreach {name term} {pd_p d pdb_p d az_p d azb_p d tie_p d second_m7 d m21 d m23 d} { sd_track $name $term $track45(a) }
-m2 $track45(a) 19.305 20.705
-foreach {name term} {second_m4 s second_m1 d} { sd_track $name $term $track45(b) }
-m2 $track45(b) 11.72 13.555
-sd_track second_m10 d $track45(c)
-m2 $track45(c) 11.9 12.28
-foreach {name term} {second_m4 d second_m10 s} { sd_track $name $term $track45(d) }
-m2 $track45(d) 10.7 12.92
+foreach {name term} {pd_n d pdb_n d az_n d azb_n d tie_n d second_m8 d} { sd_track $name $term $t6(a) }
+foreach {name term} {second_m3 d second_m2 d second_m6 d} { sd_track $name $term $t6(b) }
+m2 $t6(b) 11.12 17.405
+foreach {name term} {second_m5 d second_m9 s} { sd_track $name $term $t6(c) }
+m2 $t6(c) 8.105 11.88
+foreach {name term} {second_m3 s second_m9 d} { sd_track $name $term $t6(d) }
+m2 $t6(d) 10.2 12.32
 
 # BETWEEN ROWS 5 AND 6: GATES OF BOTH
-foreach {upper lower} {pd_p pd_n pdb_p pdb_n az_p az_n azb_p azb_n tie_p tie_n second_m7 second_m8 m21 second_m6} {
+foreach {upper lower} {pd_p pd_n pdb_p pdb_n az_p az_n azb_p azb_n tie_p tie_n second_m7 second_m8} {
     gate_pair $upper $lower
 }
-via1 3.4 $track56(a)
-m2 $track56(a) 1.605 3.4
-via1 7.6 $track56(a)
-foreach name {second_m3 second_m9} { gate_track $name $track56(a) }
-m2 $track56(a) 5.805 12.6
-via1 16.9 $track56(a)
-m2 $track56(a) 13.555 16.9
-via1 18.3 $track56(b)
-gate_track second_m5 $track56(b)
-m2 $track56(b) 3.005 26.6
-gate_track second_m11 $track56(c)
-m2 $track56(c) 7.205 22.5
-gate_track second_m2 $track56(d) -0.5
-m2 $track56(d) 11.9 14.2
-gate_track second_m1 $track56(d) 0.6
-m2 $track56(d) 15.3 20.705
-via1 6.2 $track56(e)
-foreach name {second_m4 second_m10} { gate_track $name $track56(e) }
-m2 $track56(e) 4.405 12.6
-gate_track m23 $track56(e)
-m2 $track56(e) 17.905 19.7
+via1 2.9 $t56(a)
+m2 $t56(a) 1.105 2.9
+via1 7.1 $t56(a)
+foreach name {second_m3 second_m9} { gate_track $name $t56(a) }
+m2 $t56(a) 5.305 12.1
+via1 16.4 $t56(a)
+m2 $t56(a) 13.055 16.4
+gate_track second_m5 $t56(b)
+gate_track second_m6 $t56(b)
+m2 $t56(b) 2.505 17.8
+via1 1.5 $t56(c)
+m2 $t56(c) 1.5 1.805
+gate_track second_m1 $t56(c) 0.6
+m2 $t56(c) 7.5 14.8
+gate_track second_m2 $t56(d) -0.5
+m2 $t56(d) 11.405 13.7
+via1 4.3 $t56(d)
+m2 $t56(d) 4.3 4.605
+via1 5.7 $t56(e)
+foreach name {second_m4 second_m10} { gate_track $name $t56(e) }
+m2 $t56(e) 3.905 12.1
 
-# BELOW ROW 6: ITS DRAINS AND SOURCES
-foreach {name term} {pd_n d pdb_n d az_n d azb_n d tie_n d second_m11 s second_m8 d} { sd_track $name $term $track6(a) }
-foreach {name term} {second_m3 d second_m2 d second_m6 d} { sd_track $name $term $track6(b) }
-m2 $track6(b) 11.62 17.905
-foreach {name term} {second_m5 d second_m9 s} { sd_track $name $term $track6(c) }
-m2 $track6(c) 8.605 12.38
-foreach {name term} {second_m11 d second_m3 s second_m9 d} { sd_track $name $term $track6(d) }
-m2 $track6(d) 10.7 22.28
+# BETWEEN ROWS 4B AND 5: DRAINS AND SOURCES OF BOTH, VDD BETWEEN
+foreach name {pd_p pdb_p az_p azb_p tie_p second_m1 second_m7 m21 m23 m24 second_m12} {
+    sd_supply $name s $t45(vdd)
+}
+foreach {name term} {pd_p d pdb_p d az_p d azb_p d tie_p d second_m7 d} { sd_track $name $term $t45(a) }
+m2 $t45(a) 3.905 4.605
+m2 $t45(a) 5.305 6.005
+foreach {name term} {second_m4 s second_m1 d} { sd_track $name $term $t45(b) }
+m2 $t45(b) 11.22 13.055
+sd_track second_m10 s $t45(c)
+m2 $t45(c) 11.405 12.42
+foreach {name term} {second_m4 d second_m10 d} { sd_track $name $term $t45(d) }
+m2 $t45(d) 10.2 11.78
+m2 $t45(d) 2.505 8.4
+foreach {name term} {m15 d m24 d m20 d} { sd_track $name $term $t45(e) }
+m2 $t45(e) 1.08 18.92
+foreach {name term} {m12 s m23 d} { sd_track $name $term $t45(f) }
+m2 $t45(f) 4.12 7.5
+sd_track m17 s $t45(f)
+m2 $t45(f) 12.5 15.88
+sd_track m14 d $t45(g)
+m2 $t45(g) 1.7 2.92
+sd_track m21 d $t45(g)
+m2 $t45(g) 5.705 6.8
+sd_track m19 d $t45(g)
+m2 $t45(g) 17.08 18.3
+foreach {name term} {m15 s m14 s m12 d} { sd_track $name $term $t45(h) }
+m2 $t45(h) 1.72 3.48
+sd_track second_m12 d $t45(h)
+m2 $t45(h) 11.855 14.6
+foreach {name term} {m20 s m19 s m17 d} { sd_track $name $term $t45(h) }
+m2 $t45(h) 16.52 18.28
 
-# HELD LEVEL REPLICA (M12 into the M13 diode, tied to the held side's T-switch by M11)
-sd_track second_m13 d $track6(a)
-m2 $track6(a) 22.72 24.4
-gate_track second_m13 $track56(a)
-m2 $track56(a) 24.4 25.0
-sd_track second_m12 d $track45(a)
-m2 $track45(a) 23.855 24.4
-gate_track second_m12 $track56(e)
-m2 $track56(e) 25.0 25.6
+# BETWEEN ROWS 4 AND 4B: GATES OF ROW 4B, DRAINS AND SOURCES OF ROW 4
+# az_bar and az_buffered cross the whole row, so both switch halves see the same lines.
+foreach name {m14 m12 m17 m19} { gate_track $name $k(1) }
+m2 $k(1) 2.6 17.4
+foreach name {m15 m20} { gate_track $name $k(2) }
+m2 $k(2) 1.0 19.0
+gate_track m21 $k(3)
+m2 $k(3) 5.1 8.4
+foreach name {m24 second_m12} { gate_track $name $k(3) }
+m2 $k(3) 10.0 13.0
+gate_track m23 $k(4)
+m2 $k(4) 6.8 7.75
+foreach {name term} {m3a s m4a s m4b s m3b s dummy_mirror_w s dummy_mirror_e s} { sd_supply $name $term $k(vdd) }
+foreach {name term} {m4a d m4b d} { sd_track $name $term $k(first) }
+m2 $k(first) 7.405 12.595
+foreach {name term} {m3a d m3b d} { sd_track $name $term $k(mirror) }
+m2 $k(mirror) 4.505 15.495
+
+# M24 DIODE
+set yg [gate_y m24]
+rect m1 [expr {[lindex [strips m24 d] 0]-0.13}] [expr {$row4b+1.04}] 10.0 [expr {$yg+0.115}]
+
+# ABOVE ROW 4: MIRROR GATES, DRAINS AND SOURCES OF THE T ROW
+foreach name {m3a m4a m4b m3b} { gate_track $name $ta(mirror_gate) }
+m2 $ta(mirror_gate) 5.65 14.35
+foreach name {dummy_mirror_w dummy_mirror_e} { short_dummy $name }
+sd_supply m22 s $ta(vssa)
+sd_track m13 s $ta(2)
+m2 $ta(2) 1.7 4.98
+sd_track m22 d $ta(2)
+m2 $ta(2) 6.8 9.605
+sd_track m18 s $ta(2)
+m2 $ta(2) 15.02 18.3
+sd_track m11 d $ta(3)
+m2 $ta(3) 6.62 7.5
+sd_track m16 d $ta(3)
+m2 $ta(3) 12.5 13.38
+foreach {name term} {m13 d m11 s} { sd_track $name $term $ta(4) }
+m2 $ta(4) 2.4 6.18
+foreach {name term} {m16 s m18 d} { sd_track $name $term $ta(4) }
+m2 $ta(4) 13.82 17.6
+
+# BETWEEN THE T ROW AND PAIR ROW B: SWITCH GATES, SHIELDS, PAIR GATES
+foreach name {m13 m11} { gate_track $name $tf(az) }
+m2 $tf(az) 1.0 6.4
+foreach name {m16 m18} { gate_track $name $tf(az) }
+m2 $tf(az) 13.6 19.0
+gate_track m22 $tf(az)
+m2 $tf(az) 8.4 10.0
+foreach y [list $tf(shield1) $tf(shield2)] { m2 $y $pwell_x1 $pwell_x2 }
+gate_track m2b $tf(hold)
+m2 $tf(hold) 8.95 13.8
+gate_track m1b $tf(sum)
+m2 $tf(sum) 6.2 11.05
+foreach name {dummy_pair_bw dummy_pair_be} { short_dummy $name; gate_track $name $tf(shield2) }
+
+# BETWEEN THE PAIR ROWS: DRAINS AND SOURCES OF BOTH
+sd_track m1b d $tg(b_first)
+m2 $tg(b_first) 7.5 11.695
+foreach name {m2b m1b} { sd_track $name s $tg(b_tail) }
+m2 $tg(b_tail) 9.0 10.405
+sd_track m2b d $tg(b_mirror)
+m2 $tg(b_mirror) 8.305 12.5
+sd_track m2a d $tg(a_mirror)
+m2 $tg(a_mirror) 11.695 12.5
+foreach name {m1a m2a} { sd_track $name s $tg(a_tail) }
+m2 $tg(a_tail) 9.0 10.405
+sd_track m1a d $tg(a_first)
+m2 $tg(a_first) 7.5 8.305
+foreach name {dummy_pair_aw dummy_pair_ae} { short_dummy $name }
+
+# ABOVE PAIR ROW A: PAIR GATES, CASCODE DRAINS AND SOURCES
+gate_track m1a $th(sum)
+m2 $th(sum) 3.3 8.95
+gate_track m2a $th(hold)
+m2 $th(hold) 11.05 18.3
+foreach name {dummy_pair_aw dummy_pair_ae} { gate_track $name $th(vssa) }
+foreach name {m5 m7} { sd_track $name s $th(tail_mid) }
+m2 $th(tail_mid) 8.9 12.9
+foreach name {m5 m7} { sd_track $name d $th(tail) }
+m2 $th(tail) 8.11 11.89
+foreach name {dummy_cascode_1w dummy_cascode_1e} { short_dummy $name; sd_tap $name s $th(vssa) }
+
+# ABOVE THE FIRST CASCODE ROW
+foreach name {m5 m7} { gate_track $name $td(gate) }
+m2 $td(gate) 8.9 14.9
+sd_track m9 s $td(tail_mid)
+m2 $td(tail_mid) 8.9 12.9
+sd_track m25 s $td(replica_mid)
+m2 $td(replica_mid) 10.6 11.1
+sd_track m25 d $td(quiet)
+m2 $td(quiet) 10.31 11.89
+sd_track m9 d $td(tail)
+m2 $td(tail) 8.11 9.69
+foreach name {dummy_cascode_2w dummy_cascode_2e} { short_dummy $name; sd_tap $name s $td(vssa) }
+
+# ABOVE THE SECOND CASCODE ROW
+gate_track m9 $tc(gate)
+gate_track m25 $tc(gate) -0.4
+m2 $tc(gate) 8.9 14.9
+foreach name {m6 m8} { sd_supply $name s $tc(vssa) }
+foreach name {m6 m8} { sd_track $name d $tc(tail_mid) }
+m2 $tc(tail_mid) 8.855 12.9
+short_dummy dummy_tail_1
+sd_tap dummy_tail_1 d $tc(vssa)
+
+# ABOVE THE FIRST TAIL ROW
+foreach name {m6 m8} { gate_track $name $tb(gate) }
+m2 $tb(gate) 10.0 14.1
+foreach name {m10 m26} { sd_supply $name s $tb(vssa) }
+sd_track m10 d $tb(tail_mid)
+m2 $tb(tail_mid) 5.855 12.9
+sd_track m26 d $tb(replica_mid)
+m2 $tb(replica_mid) 8.855 10.6
+short_dummy dummy_tail_2
+sd_tap dummy_tail_2 s $tb(vssa)
+
+# ABOVE THE SECOND TAIL ROW
+foreach name {m10 m26} { gate_track $name $tp_gate }
+m2 $tp_gate 7.0 14.1
 
 # TRUNKS
-trunk 1.605 [list $track6(a) $track56(a) $track45(a)] ;# pd_bar
-trunk 3.005 [list $track6(a) $track56(b) $track45(a)] ;# pd_buffered
-trunk 4.405 [list $track6(a) $track56(e) $track45(a) $track3(b)] ;# az_bar
-trunk 5.805 [list $track6(a) $track56(a) $track45(a) $track3(c) $track0(a)] ;# az_buffered
-trunk 7.205 [list $track6(a) $track56(c) $track45(a)] ;# tie
-trunk 10.7 [list $track45(e) $track2(d)] ;# quiet
-trunk 10.7 [list $track6(d) $track45(d)] ;# held_mid
-trunk 11.9 [list $track6(c) $track56(d) $track45(c)] ;# held
-trunk 13.555 [list $track6(b) $track56(a) $track45(b)] ;# amp
-trunk 16.505 [list $track6(a) $track45(a)] ;# out
-trunk 17.905 [list $track56(e) $track45(a) $track3(f)] ;# pdb
-trunk 20.705 [list $track56(d) $track45(a) $track45(g) $track1(c)] ;# first
-trunk 26.6 [list $track56(b) [gate_y m22]] ;# pd_buffered to M22
-trunk 2.3 [list $track45(g) $track1(c)] ;# fb
-trunk 7.2 [list $track45(f) $track1(d)] ;# fb_mid
-trunk 23.6 [list $track45(h) $track3(a) $track1(b)] ;# mirror
-trunk 24.7 [list $track45(f) $track1(d)] ;# hold_mid
-trunk 28.3 [list $track45(g) $track1(c) $track0(c)] ;# hold
-trunk 13.0 [list $track3(e) $track2(b)] ;# tail_mid
-trunk 14.4 [list $track3(f) $track2(c)] ;# replica_mid
-trunk 11.9 [list $track2(e) $track1(d)] ;# tail
-trunk 24.4 [list $track6(a) $track56(a) $track45(a)] ;# held_ref
-trunk 25.6 [list $track56(e) $track45(e)] ;# quiet to M12
+# Control buffers' outputs, each on its inverter's drains
+trunk 1.105 [list $t6(a) $t56(a) $t45(a)] ;# pd_bar
+trunk 2.505 [list $t6(a) $t56(b) $t45(a) $t45(d)] ;# pd_buffered
+trunk 3.905 [list $t6(a) $t56(e) $t45(a)] ;# az_bar
+trunk 5.305 [list $t6(a) $t56(a) $t45(a)] ;# az_buffered
+trunk 6.705 [list $g7(a) $t6(a) $t45(a)] ;# tie
+trunk 4.605 [list $t45(a) $k(1)] ;# az_bar to the T-switches
+trunk 6.005 [list $t45(a) $k(2)] ;# az_buffered to the T-switches
+trunk 8.4 [list $t45(d) $k(3) $tf(az)] ;# pd_buffered to M21 and M22
+trunk 1.0 [list $k(2) $tf(az)] ;# az_buffered, west half
+trunk 19.0 [list $k(2) $tf(az)] ;# az_buffered, east half
+# Second stage
+trunk 10.2 [list $t7(a) $t6(d) $t45(d)] ;# held_mid
+trunk 11.405 [list $t6(c) $t56(d) $t45(c)] ;# held
+trunk 13.055 [list $t6(b) $t56(a) $t45(b)] ;# amp
+trunk 16.005 [list 19.8 $t6(a) $t45(a)] ;# out
+trunk 14.6 [list $t7(b) $g7(b) $t45(h)] ;# held_ref
+# First stage
+trunk 6.8 [list $t45(g) $k(4) $ta(2)] ;# pdb
+trunk 1.7 [list $t45(g) $ta(2) 64.6] ;# fb
+trunk 2.4 [list $t45(h) $ta(4)] ;# fb_mid
+trunk 18.3 [list $t45(g) $ta(2) $th(hold)] ;# hold
+trunk 17.6 [list $t45(h) $ta(4)] ;# hold_mid
+trunk 7.5 [list $t56(c) $t45(f) $k(first) $ta(3) $tg(b_first) $tg(a_first)] ;# first
+trunk 12.5 [list $t45(f) $k(mirror) $ta(mirror_gate) $ta(3) $tg(b_mirror) $tg(a_mirror)] ;# mirror
+trunk 11.5 [list $t45(e) $k(3)] ;# quiet
+trunk 9.2 [list $t45(vdd) $k(vdd)] ;# vdd
+trunk 6.2 [list $tf(sum) $th(sum)] ;# sum to pair row b
+trunk 13.8 [list $tf(hold) $th(hold)] ;# hold to pair row b
+trunk 9.0 [list $tg(b_tail) $tg(a_tail) $th(tail) $td(tail)] ;# tail
+trunk 12.9 [list $th(tail_mid) $td(tail_mid) $tc(tail_mid) $tb(tail_mid)] ;# tail_mid
+trunk 10.6 [list $td(replica_mid) $tb(replica_mid)] ;# replica_mid
+trunk 18.65 [list $rail7 $vss6] ;# vss
+mcon 18.65 $rail7
+via1 18.65 $rail7
 
-# SPINES FROM THE CAPACITOR ARRAY
-# held comes down the middle in met4 and turns onto its trunk above row 5.
-m4 12.23 [expr {$track0(b)-0.25}] [cap_y 2] 1.2
-m4 18.77 [expr {$track0(c)-0.25}] [cap_y 2] 1.2
-m4 15.5 [expr {$track45(c)-0.3}] $held_y 0.6
-rect m4 11.65 [expr {$track45(c)-0.3}] 15.8 [expr {$track45(c)+0.3}]
-via3 11.9 $track45(c)
-m4 1.7 [expr {$track45(vdd)-0.3}] 44.9 0.6
-via3 1.7 $track45(vdd)
-via2 1.7 $track45(vdd)
-rect m4 20.405 40.7 23.8 41.3
-m4 20.705 [expr {$track1(c)-0.3}] 41.3 0.6
-via3 20.705 $track1(c)
+# LONG LINES IN MET4
+# quiet comes down from the replica cascode to the diode M24.
+via3 11.5 $k(3)
+m4 11.5 $k(3) $td(quiet)
+stack24 11.5 $td(quiet)
 
-# PORT LABELS
-pin_label col metal4 [expr {[lindex [cap_strip sum] 0]+0.24}] [cap_y 3]
-pin_label ramp metal5 $ramp_x [expr {([cap_y 2]+[cap_y 5])/2}]
-pin_label sum metal4 12.23 [expr {[cap_y 6]-4.0}]
-pin_label fb metal3 2.3 20.0
-pin_label out metal3 16.505 5.0
-pin_label az metal1 4.8 [expr {$track56(a)+0.2}]
-pin_label pd metal1 2.0 [expr {$track56(a)+0.2}]
-pin_label vtail metal2 30.6 $track2(a)
-pin_label vtailc metal2 30.6 $track1(a)
-pin_label vdd metal2 30.4 $track45(vdd)
-pin_label vss metal1 30.5 $rail
-pin_label vssa metal3 29.1 25.0
+# BUS BAND AT THE BOTTOM EDGE
+# Lines shared by a row of channels cross the strip and join the neighbour's by abutment.
+array set bus {vss {0.4 1.2} az {1.5 1.9} pd {2.2 2.6} vdd {2.9 3.7} vtail {4.1 4.5} vtailc {4.8 5.2} vssa {5.5 6.3}}
+foreach name {vss az pd vdd vtail vtailc vssa} {
+    lassign $bus($name) y1 y2
+    pin_rect $name metal2 0.0 $y1 20.0 $y2
+}
+proc bus_y {name} { global bus; lassign $bus($name) y1 y2; expr {($y1+$y2)/2.0} }
+
+# CAPACITOR UNITS
+# One generated cell for every unit. The cell is placed by its MIM plate's centre; flip puts
+# the bottom-plate contact on the west.
+set cap_cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 5 l 5]
+load comparator
+proc cap_unit {name x y flip} {
+    global cap_cell
+    if {$flip} {
+        box [expr {$x-0.73}]um ${y}um [expr {$x-0.73}]um ${y}um
+        getcell $cap_cell h child 0 0
+    } else {
+        box [expr {$x+0.73}]um ${y}um [expr {$x+0.73}]um ${y}um
+        getcell $cap_cell child 0 0
+    }
+    identify $name
+}
+
+# BAND-LIMITING AND HELD CAPACITORS (beside the second stage)
+# West column: first over vdd; east column: held over vss. The bottom plates carry vdd and
+# vss between the bus band and the transistor rows.
+set small_w 4.86
+set small_e 15.14
+set small_rows {9.6 15.6}
+cap_unit cband_a $small_w 9.6 1
+cap_unit cband_b $small_w 15.6 1
+cap_unit cheld_a $small_e 9.6 0
+cap_unit cheld_b $small_e 15.6 0
+rect m3 0.7 12.2 7.56 13.0
+rect m3 12.44 12.2 19.3 13.0
+rect m4 [expr {$small_w-2.305}] 11.8 [expr {$small_w+2.305}] 13.4
+rect m4 [expr {$small_e-2.305}] 11.8 [expr {$small_e+2.305}] 13.4
+rect m4 0.7 6.96 1.18 37.25
+via2 0.95 $t45(vdd)
+via3 0.95 $t45(vdd)
+rect m3 1.6 [bus_y vdd] 2.4 7.0
+via2 2.0 [bus_y vdd]
+rect m3 18.4 0.6 18.9 7.0
+via2 18.65 [bus_y vss]
+rect m3 18.4 18.2 18.9 19.2
+
+# first from the band-limiting units, held from the held units
+m4h 15.6 7.0 8.0
+m4 7.8 15.3 [expr {$t56(c)+0.25}]
+via3 7.5 $t56(c)
+m4h 15.6 11.2 13.0
+m4 11.405 15.3 $t6(c)
+via3 11.405 $t6(c)
+
+# BIAS AND VSSA LINES UP FROM THE BUS BAND IN MET4
+stack24 8.7 [bus_y vssa]
+m4 8.7 [bus_y vssa] 35.3
+m4h 35.0 4.7 8.9
+m4 4.9 35.0 104.3
+foreach y [list $ta(vssa) $tf(shield1) $tf(shield2) $th(vssa) $td(vssa) $tc(vssa) $tb(vssa)] { stack24 4.9 $y }
+stack24 9.5 [bus_y vtail]
+m4 9.5 [bus_y vtail] 34.3
+m4h 34.0 9.3 14.3
+m4 14.1 34.0 $tp_gate
+foreach y [list $tb(gate) $tp_gate] { stack24 14.1 $y }
+stack24 10.3 [bus_y vtailc]
+m4 10.3 [bus_y vtailc] 33.3
+m4h 33.0 10.1 15.1
+m4 14.9 33.0 $tc(gate)
+foreach y [list $td(gate) $tc(gate)] { stack24 14.9 $y }
+
+# CONTROL INPUTS AND THE OUTPUT THROUGH THE BUS BAND IN MET1
+trunk 4.605 [list 19.8 $t56(d)] ;# az
+via1 4.605 19.8
+m1 4.605 [bus_y az] 19.8
+via1 4.605 [bus_y az]
+trunk 1.805 [list 19.8 $t56(c)] ;# pd
+via1 1.805 19.8
+m1 1.805 [bus_y pd] 19.8
+via1 1.805 [bus_y pd]
+via1 16.005 19.8
+m1 16.005 0.0 19.8
+pin_rect out metal1 15.875 0.0 16.135 0.6
+
+# CAPACITOR ARRAY
+# Cpix and Cramp (top plates on sum) take the top and bottom rows, Chold (hold) the two
+# middle rows, so all three share the array's centre. The sum units' bottom-plate contacts
+# face the side edges and the hold units' face the middle, where they shield the hold lane.
+set cap_w 4.86
+set cap_e 15.14
+set r0 108.2
+set r1 114.74
+set r2 121.28
+set r3 127.82
+cap_unit cramp_a $cap_w $r3 1
+cap_unit cpix_a $cap_e $r3 0
+cap_unit chold_a $cap_w $r2 0
+cap_unit chold_b $cap_e $r2 1
+cap_unit chold_c $cap_w $r1 0
+cap_unit chold_d $cap_e $r1 1
+cap_unit cpix_b $cap_w $r0 1
+cap_unit cramp_b $cap_e $r0 0
+
+# Chold's bottom plates: one vssa sheet over the middle rows, reaching down the middle of the
+# bottom row and under the sum lines below the array
+rect m3 0.7 [expr {$r1-2.7}] 19.3 [expr {$r2+2.7}]
+rect m3 8.7 103.6 11.3 [expr {$r1-2.6}]
+rect m3 7.5 103.6 12.0 104.3
+via3 8.0 104.0
+m4h 104.0 4.7 8.25
+
+# Chold's top plates: joined in each column, and across the middle between the contacts
+rect m4 [expr {$cap_w-2.305}] [expr {$r1+2.2}] [expr {$cap_w+2.305}] [expr {$r2-2.2}]
+rect m4 [expr {$cap_e-2.305}] [expr {$r1+2.2}] [expr {$cap_e+2.305}] [expr {$r2-2.2}]
+set hold_bar [expr {($r1+$r2)/2.0}]
+rect m4 7.0 [expr {$hold_bar-0.33}] 13.0 [expr {$hold_bar+0.33}]
+
+# hold lane: down the middle between vssa strips, then east and down to the pair
+rect m4 9.6 102.7 10.4 $hold_bar
+rect m4 8.52 104.8 9.0 [expr {$r1-2.5}]
+rect m4 11.0 104.8 11.48 [expr {$r1-2.5}]
+m4h 103.0 9.6 17.0
+m4 16.7 $th(hold) 103.3 0.6
+stack24 16.7 $th(hold)
+
+# sum: the top row's plates joined across the middle and brought down under the vssa
+# sheet in met2; the bottom row's plates join it below the array.
+rect m4 7.0 [expr {$r3-0.5}] 13.0 [expr {$r3+0.5}]
+rect m3 9.4 [expr {$r3-0.5}] 10.6 [expr {$r3+0.5}]
+stack24 10.0 $r3
+m2v 10.0 104.0 $r3
+m2 104.0 3.3 13.3
+stack24 13.3 104.0
+m4 13.3 104.0 [expr {$r0-2.0}] 0.5
+stack24 3.3 104.0
+m4 3.3 $th(sum) [expr {$r0-2.0}] 0.6
+stack24 3.3 $th(sum)
+via3 1.7 64.6
+
+# Bottom plates of Cpix (col) and Cramp (ramp) through met2 under the array
+foreach {x y} [list 1.72 $r3 1.72 $r0 18.28 $r3 18.28 $r0] { via2 $x $y }
+
+# TOP EDGE: COL, VSSA SHIELDS, RAMP AND VSS BANDS
+set top 135.9
+set col_y 131.9
+array set top_band {vssa_1 {132.4 132.8} ramp {133.1 133.7} vssa_2 {134.0 134.4} vss {134.7 135.9}}
+pin_rect vssa metal2 0.0 132.4 20.0 132.8
+pin_rect ramp metal2 0.0 133.1 20.0 133.7
+pin_rect vssa metal2 0.0 134.0 20.0 134.4
+pin_rect vss metal2 0.0 134.7 20.0 $top
+
+# col enters at the top in met3, crosses the bands and spreads in met1 above the array.
+rect m3 2.7 $col_y 3.3 $top
+via2 3.0 $col_y
+via1 3.0 $col_y
+pin_rect col metal3 2.7 [expr {$top-0.6}] 3.3 $top
+rect m1 1.0 [expr {$col_y-0.15}] 18.4 [expr {$col_y+0.15}]
+via1 1.1 $col_y
+m2v 1.1 $r0 $col_y
+m2 $r0 1.1 1.72
+via1 18.28 $col_y
+m2v 18.28 $r3 $col_y
+
+# ramp drops in met3 over the shield and in met2 to the two Cramp units.
+foreach x {1.72 18.9} {
+    m3 $x $col_y 133.4
+    via2 $x $col_y
+    via2 $x 133.4
+}
+m2v 1.72 $r3 $col_y
+m2v 18.9 $r0 $col_y
+m2 $r0 18.28 18.9
+
+# vssa shields tied together and to Chold's sheet
+m3 7.98 132.6 134.2
+via2 7.98 132.6
+via2 7.98 134.2
+m2v 7.98 $r2 132.6
+via2 7.98 $r2
+
+# vss from the top band down the east side to the second stage
+m3 17.6 $col_y 135.3
+via2 17.6 $col_y
+via2 17.6 135.3
+m2v 17.6 103.8 $col_y
+stack24 17.6 103.8
+m4h 103.8 17.35 18.9
+m4 18.65 $vss6 103.8
+via3 18.65 $vss6
+
+# PORT LABELS INSIDE THE STRIP
+# fb sits beside sum, so that the column level joins them with a short strap.
+pin_rect sum metal4 3.0 65.3 3.6 65.9
+pin_rect fb metal4 1.45 64.35 1.95 64.85
 
 # OUTPUT
 select top cell
+box 0um 0um 20um ${top}um
+property FIXED_BBOX "0 0 [expr {int(20/0.005)}] [expr {int(round($top/0.005))}]"
 gds write $out_dir/comparator.gds
-puts "area_um2 [expr {[box width]*[box height]*0.005*0.005}]"
+lef write $out_dir/comparator.lef
+puts "area_um2 [expr {20.0*$top}]"
