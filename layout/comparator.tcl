@@ -779,5 +779,5 @@ select top cell
 box 0um 0um 20um ${top}um
 property FIXED_BBOX "0 0 [expr {int(20/0.005)}] [expr {int(round($top/0.005))}]"
 gds write $out_dir/comparator.gds
-lef write $out_dir/comparator.lef
+lef write $out_dir/comparator.lef -pinonly
 puts "area_um2 [expr {20.0*$top}]"
