@@ -417,7 +417,7 @@ m2 $t45(h) 16.52 18.28
 foreach name {m14 m12 m17 m19} { gate_track $name $k(1) }
 m2 $k(1) 2.6 17.4
 foreach name {m15 m20} { gate_track $name $k(2) }
-m2 $k(2) 1.0 19.0
+m2 $k(2) 1.4 18.6
 gate_track m21 $k(3)
 m2 $k(3) 5.1 8.4
 foreach name {m24 second_m12} { gate_track $name $k(3) }
@@ -456,9 +456,9 @@ m2 $ta(4) 13.82 17.6
 
 # BETWEEN THE T ROW AND PAIR ROW B: SWITCH GATES, SHIELDS, PAIR GATES
 foreach name {m13 m11} { gate_track $name $tf(az) }
-m2 $tf(az) 1.0 6.4
+m2 $tf(az) 3.1 6.4
 foreach name {m16 m18} { gate_track $name $tf(az) }
-m2 $tf(az) 13.6 19.0
+m2 $tf(az) 13.6 16.9
 gate_track m22 $tf(az)
 m2 $tf(az) 8.4 10.0
 foreach y [list $tf(shield1) $tf(shield2)] { m2 $y $pwell_x1 $pwell_x2 }
@@ -543,8 +543,8 @@ trunk 6.705 [list $g7(a) $t6(a) $t45(a)] ;# tie
 trunk 4.605 [list $t45(a) $k(1)] ;# az_bar to the T-switches
 trunk 6.005 [list $t45(a) $k(2)] ;# az_buffered to the T-switches
 trunk 8.4 [list $t45(d) $k(3) $tf(az)] ;# pd_buffered to M21 and M22
-trunk 1.0 [list $k(2) $tf(az)] ;# az_buffered, west half
-trunk 19.0 [list $k(2) $tf(az)] ;# az_buffered, east half
+trunk 3.1 [list $k(2) $tf(az)] ;# az_buffered, west half
+trunk 16.9 [list $k(2) $tf(az)] ;# az_buffered, east half
 # Second stage
 trunk 10.2 [list $t7(a) $t6(d) $t45(d)] ;# held_mid
 trunk 11.405 [list $t6(c) $t56(d) $t45(c)] ;# held
@@ -695,6 +695,13 @@ rect m4 [expr {$cap_w-2.305}] [expr {$r1+2.2}] [expr {$cap_w+2.305}] [expr {$r2-
 rect m4 [expr {$cap_e-2.305}] [expr {$r1+2.2}] [expr {$cap_e+2.305}] [expr {$r2-2.2}]
 set hold_bar [expr {($r1+$r2)/2.0}]
 rect m4 7.0 [expr {$hold_bar-0.33}] 13.0 [expr {$hold_bar+0.33}]
+
+# vssa strips between the sum and hold rows' top plates, open only for the hold lane
+rect m4 0.7 [expr {$r2+2.97}] 19.3 [expr {$r2+3.57}]
+rect m4 8.52 [expr {$r2+2.5}] 9.0 [expr {$r2+3.0}]
+rect m4 11.0 [expr {$r2+2.5}] 11.48 [expr {$r2+3.0}]
+rect m4 0.7 [expr {$r1-3.57}] 9.0 [expr {$r1-2.97}]
+rect m4 11.0 [expr {$r1-3.57}] 19.3 [expr {$r1-2.97}]
 
 # hold lane: down the middle between vssa strips, then east and down to the pair
 rect m4 9.6 102.7 10.4 $hold_bar
