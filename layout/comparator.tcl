@@ -325,9 +325,8 @@ supply_track p 0.9 19.1 $vss6 18.65
 supply_track n 0.9 19.1 $t45(vdd) {0.95 9.2}
 supply_track n 0.9 19.1 $k(vdd) 9.2
 supply_track p $pwell_x1 $pwell_x2 $ta(vssa)
-foreach y [list $th(vssa) $td(vssa) $tc(vssa) $tb(vssa)] {
-    supply_track p $pwell_x1 $pwell_x2 $y 4.9
-}
+foreach y [list $th(vssa) $td(vssa)] { supply_track p $pwell_x1 $pwell_x2 $y 6.0 }
+foreach y [list $tc(vssa) $tb(vssa)] { supply_track p $pwell_x1 $pwell_x2 $y }
 
 # ROW 7
 sd_tap second_m13 s $rail7
@@ -463,9 +462,9 @@ gate_track m22 $tf(az)
 m2 $tf(az) 8.4 10.0
 foreach y [list $tf(shield1) $tf(shield2)] { m2 $y $pwell_x1 $pwell_x2 }
 gate_track m2b $tf(hold)
-m2 $tf(hold) 8.95 13.8
+m2 $tf(hold) 8.95 16.7
 gate_track m1b $tf(sum)
-m2 $tf(sum) 6.2 11.05
+m2 $tf(sum) 3.3 11.05
 foreach name {dummy_pair_bw dummy_pair_be} { short_dummy $name; gate_track $name $tf(shield2) }
 
 # BETWEEN THE PAIR ROWS: DRAINS AND SOURCES OF BOTH
@@ -557,12 +556,11 @@ trunk 1.7 [list $t45(g) $ta(2) 64.6] ;# fb
 trunk 2.4 [list $t45(h) $ta(4)] ;# fb_mid
 trunk 18.3 [list $t45(g) $ta(2) $th(hold)] ;# hold
 trunk 17.6 [list $t45(h) $ta(4)] ;# hold_mid
-trunk 7.5 [list $t56(c) $t45(f) $k(first) $ta(3) $tg(b_first) $tg(a_first)] ;# first
+trunk 7.5 [list $t56(c) $t45(f) $k(first) $ta(3) 53.75] ;# first
+trunk 7.5 [list 57.0 $tg(b_first) $tg(a_first)]
 trunk 12.5 [list $t45(f) $k(mirror) $ta(mirror_gate) $ta(3) $tg(b_mirror) $tg(a_mirror)] ;# mirror
 trunk 11.5 [list $t45(e) $k(3)] ;# quiet
 trunk 9.2 [list $t45(vdd) $k(vdd)] ;# vdd
-trunk 6.2 [list $tf(sum) $th(sum)] ;# sum to pair row b
-trunk 13.8 [list $tf(hold) $th(hold)] ;# hold to pair row b
 trunk 9.0 [list $tg(b_tail) $tg(a_tail) $th(tail) $td(tail)] ;# tail
 trunk 12.9 [list $th(tail_mid) $td(tail_mid) $tc(tail_mid) $tb(tail_mid)] ;# tail_mid
 trunk 10.6 [list $td(replica_mid) $tb(replica_mid)] ;# replica_mid
@@ -571,6 +569,13 @@ mcon 18.65 $rail7
 via1 18.65 $rail7
 
 # LONG LINES IN MET4
+# first crosses the pair's gate tracks in met4 over a vssa patch, so that it does not see sum
+via3 7.5 53.75
+m4 7.5 53.75 57.0 0.5
+via3 7.5 57.0
+rect m3 7.1 54.4 7.9 56.35
+via2 7.5 $tf(shield2)
+
 # quiet comes down from the replica cascode to the diode M24.
 via3 11.5 $k(3)
 m4 11.5 $k(3) $td(quiet)
@@ -603,8 +608,8 @@ proc cap_unit {name x y flip} {
 }
 
 # BAND-LIMITING AND HELD CAPACITORS (beside the second stage)
-# West column: first over vdd; east column: held over vss. The bottom plates carry vdd and
-# vss between the bus band and the transistor rows.
+# West column: vdd over first, so that the bottom plates' own capacitance adds to the band
+# limit; east column: held over vss, whose bottom plates carry vss up from the bus band.
 set small_w 4.86
 set small_e 15.14
 set small_rows {9.6 15.6}
@@ -616,19 +621,18 @@ rect m3 0.7 12.2 7.56 13.0
 rect m3 12.44 12.2 19.3 13.0
 rect m4 [expr {$small_w-2.305}] 11.8 [expr {$small_w+2.305}] 13.4
 rect m4 [expr {$small_e-2.305}] 11.8 [expr {$small_e+2.305}] 13.4
-rect m4 0.7 6.96 1.18 37.25
-via2 0.95 $t45(vdd)
-via3 0.95 $t45(vdd)
-rect m3 1.6 [bus_y vdd] 2.4 7.0
-via2 2.0 [bus_y vdd]
+rect m4 0.7 6.96 1.18 18.24
+stack24 3.3 [bus_y vdd]
+m4 3.3 [bus_y vdd] 7.5
+m4 3.3 17.8 $t45(vdd)
+stack24 3.3 $t45(vdd)
 rect m3 18.4 0.6 18.9 7.0
 via2 18.65 [bus_y vss]
 rect m3 18.4 18.2 18.9 19.2
 
-# first from the band-limiting units, held from the held units
-m4h 15.6 7.0 8.0
-m4 7.8 15.3 [expr {$t56(c)+0.25}]
-via3 7.5 $t56(c)
+# first from the band-limiting units' bottom plates, held from the held units
+rect m3 7.0 18.0 7.7 18.6
+rect m3 7.3 18.0 7.7 $t56(c)
 m4h 15.6 11.2 13.0
 m4 11.405 15.3 $t6(c)
 via3 11.405 $t6(c)
@@ -636,9 +640,9 @@ via3 11.405 $t6(c)
 # BIAS AND VSSA LINES UP FROM THE BUS BAND IN MET4
 stack24 8.7 [bus_y vssa]
 m4 8.7 [bus_y vssa] 35.3
-m4h 35.0 4.7 8.9
-m4 4.9 35.0 104.3
-foreach y [list $ta(vssa) $tf(shield1) $tf(shield2) $th(vssa) $td(vssa) $tc(vssa) $tb(vssa)] { stack24 4.9 $y }
+m4h 35.0 5.8 8.9
+m4 6.0 35.0 104.3
+foreach y [list $ta(vssa) $tf(shield1) $tf(shield2) $th(vssa) $td(vssa) $tc(vssa) $tb(vssa)] { stack24 6.0 $y }
 stack24 9.5 [bus_y vtail]
 m4 9.5 [bus_y vtail] 34.3
 m4h 34.0 9.3 14.3
@@ -688,13 +692,7 @@ rect m3 0.7 [expr {$r1-2.7}] 19.3 [expr {$r2+2.7}]
 rect m3 8.7 103.6 11.3 [expr {$r1-2.6}]
 rect m3 7.5 103.6 12.0 104.3
 via3 8.0 104.0
-m4h 104.0 4.7 8.25
-
-# Chold's top plates: joined in each column, and across the middle between the contacts
-rect m4 [expr {$cap_w-2.305}] [expr {$r1+2.2}] [expr {$cap_w+2.305}] [expr {$r2-2.2}]
-rect m4 [expr {$cap_e-2.305}] [expr {$r1+2.2}] [expr {$cap_e+2.305}] [expr {$r2-2.2}]
-set hold_bar [expr {($r1+$r2)/2.0}]
-rect m4 7.0 [expr {$hold_bar-0.33}] 13.0 [expr {$hold_bar+0.33}]
+m4h 104.0 5.8 8.25
 
 # vssa strips between the sum and hold rows' top plates, open only for the hold lane
 rect m4 0.7 [expr {$r2+2.97}] 19.3 [expr {$r2+3.57}]
@@ -703,13 +701,20 @@ rect m4 11.0 [expr {$r2+2.5}] 11.48 [expr {$r2+3.0}]
 rect m4 0.7 [expr {$r1-3.57}] 9.0 [expr {$r1-2.97}]
 rect m4 11.0 [expr {$r1-3.57}] 19.3 [expr {$r1-2.97}]
 
+# Chold's top plates: joined in each column, and across the middle between the contacts
+rect m4 [expr {$cap_w-2.305}] [expr {$r1+2.2}] [expr {$cap_w+2.305}] [expr {$r2-2.2}]
+rect m4 [expr {$cap_e-2.305}] [expr {$r1+2.2}] [expr {$cap_e+2.305}] [expr {$r2-2.2}]
+set hold_bar [expr {($r1+$r2)/2.0}]
+rect m4 7.0 [expr {$hold_bar-0.33}] 13.0 [expr {$hold_bar+0.33}]
+
 # hold lane: down the middle between vssa strips, then east and down to the pair
 rect m4 9.6 102.7 10.4 $hold_bar
 rect m4 8.52 104.8 9.0 [expr {$r1-2.5}]
 rect m4 11.0 104.8 11.48 [expr {$r1-2.5}]
 m4h 103.0 9.6 17.0
-m4 16.7 $th(hold) 103.3 0.6
+m4 16.7 $tf(hold) 103.3 0.6
 stack24 16.7 $th(hold)
+stack24 16.7 $tf(hold)
 
 # sum: the top row's plates joined across the middle and brought down under the vssa
 # sheet in met2; the bottom row's plates join it below the array.
@@ -721,8 +726,9 @@ m2 104.0 3.3 13.3
 stack24 13.3 104.0
 m4 13.3 104.0 [expr {$r0-2.0}] 0.5
 stack24 3.3 104.0
-m4 3.3 $th(sum) [expr {$r0-2.0}] 0.6
+m4 3.3 $tf(sum) [expr {$r0-2.0}] 0.6
 stack24 3.3 $th(sum)
+stack24 3.3 $tf(sum)
 via3 1.7 64.6
 
 # Bottom plates of Cpix (col) and Cramp (ramp) through met2 under the array
