@@ -2,110 +2,140 @@
 
 `layout/comparator.tcl` draws the comparator of `spice/comparator.spice` (both stages, the
 control buffers, Cpix, Cramp, Chold, the band-limiting capacitor on the first stage's output
-and the second stage's held capacitor) in Magic. Every
-transistor and capacitor is a cell of the PDK's own generators, placed one instance per
-device, and the script draws the wells, taps and wiring itself. `make layout` writes
-`build/layout/comparator.gds`, and `make layout-png` renders `doc/comparator.png` from it with
-KLayout.
+and the second stage's held capacitor) in Magic, in a strip exactly 20.00 um wide for the
+channel's 20 um pitch. Every transistor and capacitor is a cell of the PDK's own generators,
+placed one instance per device, and the script draws the wells, taps and wiring itself.
+`make layout` writes `build/layout/comparator.gds` and `build/layout/comparator.lef`, and
+`make layout-png` renders `doc/comparator.png` from the GDS with KLayout.
 
 ![Drawn comparator](../doc/comparator.png)
 
-The cell is 31.0 um wide and 91.1 um tall. The capacitor array takes the top 46 um and the
-transistors the bottom 45 um.
+The strip is 20.0 um by 135.9 um (2718 um2), with its origin at the lower left. Strips are
+placed side by side by translation, the column sink sits on the top edge and the counter under
+the bottom edge.
 
-## Capacitor array
+## Floorplan
 
-All twelve capacitors are 50 fF units (cap_mim_m3_1, W = L = 5), each its own instance, in an
-array of four columns and seven rows. The outer columns and the bottom row are dummies, and
-the band-limiting units close the ring at the top.
+From the bottom edge up:
 
-| Row | West | Sum column | Hold column | East |
-|---|---|---|---|---|
-| 0 | dummy, vss | band limit | band limit | dummy, vssa |
-| 1 | dummy, vss | held gate | held gate | dummy, vssa |
-| 2 | dummy, vss | Cramp | Chold | dummy, vssa |
-| 3 | dummy, vss | Cpix | Chold | dummy, vssa |
-| 4 | dummy, vss | Cpix | Chold | dummy, vssa |
-| 5 | dummy, vss | Cramp | Chold | dummy, vssa |
-| 6 | dummy, vss | dummy, sum | dummy, hold | dummy, vssa |
+| Height (um) | Contents |
+|---|---|
+| 0 to 6.3 | bus band: vss, az, pd, vdd, vtail, vtailc, vssa |
+| 6.9 to 18.3 | band-limiting units (west) and held units (east), beside the second stage |
+| 19.0 to 29.0 | NMOS of the second stage and the control buffers on the substrate (vss) |
+| 31.0 to 48.3 | PMOS rows in one n-well across the strip (vdd): buffers and second stage, T-switch halves and the first stage's other PMOS, mirror |
+| 47.2 to 102.4 | deep n-well with the first stage's p-well (vssa): T-switch NMOS, input pair, tail cascodes, tail sources |
+| 104.4 to 130.5 | capacitor array |
+| 131.7 to 135.9 | col line, vssa shields, ramp and vss bands |
 
-- Cpix and Cramp share one centroid in the sum column (R P P R), and Chold sits beside them on
-  the same rows.
-- Top plates are on sum, hold, first and the held gate. Bottom plates of one net are joined
-  in met3. The dummies' two plates are shorted, so LVS drops them.
-- first leaves over the top of the array and comes down the east lane in met4, and the band
-  limit's vdd comes down in met5 over the west dummies.
-- The two Cramp units are joined in met5 over the west dummies. Over the lane beside the sum
-  plates the link adds 0.56 fF from ramp to sum that Cpix does not see, a 0.5% error in the
-  coupling ratio. As drawn, col to sum and ramp to sum extract at 6.04 fF each.
-- The MIM spacing to unrelated met3 (1.34 um) sets the pitch at 6.54 um between units and
-  8.0 um across a bottom-plate contact, so the array alone is 31 um wide.
+The deep n-well runs from x = 3.2 to 16.8 um, so it keeps the 6.3 um deep n-well spacing to
+the neighbour's. Its n-well ring is closed by the PMOS rows' n-well below and by 1.43 um
+strips at its sides and top, which leaves the p-well 11.5 um wide. The PMOS rows' n-well
+touches both side edges and merges with the neighbour's, which is on vdd too. Within 0.7 um of
+the side edges there are only the bands and the wells.
 
 ## Transistors
 
-The six rows are listed from the array down. The first stage's NMOS sit in a p-well (vssa)
-inside a deep n-well, whose n-well ring is widened over rows 4 and 5 for every PMOS. Row 6
-is on the substrate (vss).
+Rows are listed from the bottom up. Every row of the first stage is symmetric about the
+strip's axis (x = 10 um).
 
 | Row | Devices | Well |
 |---|---|---|
-| 1 | input pair (M1 and M2 in two halves each, A B B A, between dummies) and the NMOS halves of both T-switches | p-well, vssa |
-| 2 | tail cascodes M5, M7, M9 and the replica's M25 (two fingers each) between dummies | p-well, vssa |
-| 3 | tail sources M6, M8, M10 and the replica's M26 between dummies, and M22 | p-well, vssa |
-| 4 | mirror (M3 and M4 in two halves each, A B B A, between dummies) and the PMOS halves of both T-switches | n-well, vdd |
-| 5 | control buffers' PMOS, second stage's PMOS (with the replica M12), M21, M23, M24 | n-well, vdd |
-| 6 | control buffers' NMOS, second stage's NMOS (with the replica diode M13) | substrate, vss |
+| 7 | the held level's diode M13 and its switch M11 | substrate, vss |
+| 6 | control buffers' NMOS, second stage's NMOS | substrate, vss |
+| 5 | control buffers' PMOS, second stage's PMOS | n-well, vdd |
+| 4b | PMOS halves of both T-switches (fb side west, hold side east, mirrored), M21, M23, M24, the replica M12 | n-well, vdd |
+| 4 | mirror M3, M4 in halves A B B A between dummies | n-well, vdd |
+| T | NMOS halves of both T-switches (mirrored), M22 | p-well, vssa |
+| pair b | dummy, M2, M1, dummy (gates below) | p-well, vssa |
+| pair a | dummy, M1, M2, dummy (gates above) | p-well, vssa |
+| cascode 1, 2 | M5, M7 and M9, M25 between dummies | p-well, vssa |
+| tail 1, 2 | M6, M8 beside a dummy, M10, M26 beside a dummy | p-well, vssa |
 
-- The fb side (M11 to M15) and the hold side (M16 to M20) of the T-switches mirror each other
-  about the pair's axis, and sum and hold come down the array in mirrored met4 spines onto
-  tracks of equal length over the pair.
-- Halves and fingers are parallel copies of the schematic's devices, and LVS merges them, so
-  no schematic changed.
+- The input pair is cross-coupled in two rows, so the halves of M1 (m1a, m1b) and of M2 (m2a,
+  m2b) share one centroid in both axes. The four halves are one generator cell, and so are the
+  four mirror halves (m3a, m3b, m4a, m4b).
+- Halves and fingers are parallel copies of the schematic's devices, and LVS merges them.
 - Met1 runs vertically from the devices, met2 horizontally in the channels between rows, and
-  met3 vertically over the rows. Met4 carries the spines from the array, and met5 only the
-  Cramp link and the band limit's vdd.
+  met3 vertically across rows. Met4 carries the long lines: vssa, vtail and vtailc from the
+  bus band, quiet, the sum and hold spines from the array, vss from the top band and vdd.
+- az_buffered reaches both T-switches by mirrored trunks at x = 3.1 and 16.9 um, outside the
+  deep n-well's p-well. fb_mid (hold_mid) lies between each trunk and fb (hold), and a vssa
+  track separates the switches' gate track from the pair's gate tracks.
+- first crosses the pair's gate tracks in met4 over a vssa patch. The held capacitors' top
+  plates reach the second stage's held trunk in met4 over 10 um.
 
-## Ports
+## Capacitor array
 
-| Port | Layer | Place |
+All twelve capacitors are 50 fF units (cap_mim_m3_1, W = L = 5), each its own instance of one
+generated cell. The array has two columns and four rows, with no dummies:
+
+| Row | West | East |
 |---|---|---|
-| col | met4 | bottom-plate contact of the upper Cpix unit |
-| ramp | met5 | the Cramp link over the west dummies |
-| sum | met4 | sum spine below the array |
-| fb | met3 | trunk at x = 2.3 um |
-| out | met3 | trunk at x = 16.5 um, row 6 |
-| az, pd | met1 | gate line of the first control inverter of each |
-| vtail, vtailc | met2 | east edge |
-| vdd | met2 | track between rows 4 and 5 |
-| vss | met1 | bottom rail |
-| vssa | met3 | trunk at the east edge, down from the east dummies |
+| 3 | cramp_a | cpix_a |
+| 2 | chold_a | chold_b |
+| 1 | chold_c | chold_d |
+| 0 | cpix_b | cramp_b |
+
+- Cpix, Cramp and Chold share the array's centre in both axes.
+- Chold's bottom plates form one vssa sheet over rows 1 and 2 that reaches the side edges. The
+  top plates are joined in each column and across the middle, and the hold lane leaves down the
+  middle between the units' vssa contact strips and on past the bottom row.
+- The sum units' contacts face the side edges. The top row's plates are joined across the
+  middle and reach the bottom row in met2 under the vssa sheet. vssa strips in met4 lie between
+  the sum and hold rows' top plates.
+- col and ramp reach the bottom plates through met2 under the array. col comes down the west
+  side to cpix_b and ramp down the east side to cramp_b, each under Chold's sheet.
+- The band-limiting units have vdd on their top plates and first on their bottom plates, so
+  the plates' own capacitance adds to the band limit. The held units have held over vss.
+
+## Bands and ports
+
+Every shared line crosses the whole strip in a met2 band at a fixed height, so that it joins
+the next strip's by abutment. The LEF gives each port on its band or at its edge.
+
+| Port | Layer | Place (um) |
+|---|---|---|
+| vss | met2 | bands at y = 0.4 to 1.2 and 134.7 to 135.9 (the top edge) |
+| az | met2 | band at y = 1.5 to 1.9 |
+| pd | met2 | band at y = 2.2 to 2.6 |
+| vdd | met2 | band at y = 2.9 to 3.7 |
+| vtail | met2 | band at y = 4.1 to 4.5 |
+| vtailc | met2 | band at y = 4.8 to 5.2 |
+| vssa | met2 | bands at y = 5.5 to 6.3, 132.4 to 132.8 and 134.0 to 134.4 |
+| ramp | met2 | band at y = 133.1 to 133.7, between the top vssa bands |
+| col | met3 | top edge, x = 2.7 to 3.3 |
+| out | met1 | bottom edge, x = 15.875 to 16.135 |
+| sum | met4 | sum spine, x = 3.0 to 3.6, y = 65.3 to 65.9 |
+| fb | met4 | beside sum, x = 1.45 to 1.95, y = 64.35 to 64.85 |
+
+fb is 1.05 um from sum, so the column level joins the two with a short met4 strap.
 
 ## Results
 
-`signoff run signoff/comparator.toml`, run on 2026-12-22, gave SIGNOFF PASS with
-comparator.area_um2 = 2824. DRC found no error in KLayout's deck or Magic's, LVS matched, and
-LVS caught the planted fault (`tests/faults/no_deep_nwell.patch`) as vss and vssa shorted
-through the substrate. Its start-up row, on the comparator alone, read 335.1 ns at tt,
-371.8 ns at ss_cold and 293.2 ns at ff_hot (at most 1000 ns).
+`make layout` on 2026-12-23. Magic's full DRC found no error on the strip alone and none on
+three strips abutted in a scratch cell.
 
-The column benches were run on 2026-12-22, one bench at one corner, with
-`signoff sim signoff/column.toml BENCH --corner CORNER`. The comparator is extracted and the
-other blocks are schematics.
+`signoff run signoff/comparator.toml -j 2` on 2026-12-23 gave SIGNOFF PASS: DRC in KLayout's
+deck and Magic's, LVS, LEF, the start-up row and the no_deep_nwell fault (caught by LVS).
+
+Couplings in the extraction (`signoff extract signoff/comparator.toml`), in fF:
+
+| From | sum | fb | hold |
+|---|---|---|---|
+| az_buffered | 0.050 | 0.393 | 0.498 |
+| ramp | 5.51 | | 0.018 |
+| col | 5.59 | | |
+| first | 0.387 | | 0.070 |
+
+sum and hold are 0.42 fF apart. The column benches were run on 2026-12-23, one bench at one
+corner, with `signoff sim signoff/column.toml BENCH --corner CORNER`. The comparator is
+extracted and the other blocks are schematics.
 
 | Bench | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| conversion | code (LSB) | 400 | 400 | 399 |
-| conversion | power_uw | 44.2 | 37.6 | 52.4 |
-| small_step | error_lsb | | | -0.04 |
-| stability | phase_margin_deg | 96.1 | 96.3 | 97.0 |
-| startup | settle_ns | 335.1 | 371.8 | 293.2 |
-
-The area is 2.4 times the architecture's 20 um by 60 um. Most of the excess is the dummy ring
-(16 of the array's 28 units) at the pitch that the MIM spacing sets.
-
-The noise bench gave no figure on the extracted comparator, since `benches/noise.sp` probes
-`xsecond.held` and `xsecond.amp` by their hierarchical names. With the flat names
-(`xsecond_held`, `xsecond_amp`) in a copy of the deck it read 0.352 LSB at tt.
-
-Not run on the extracted comparator: the whole `signoff run signoff/column.toml`, the offset,
-powerdown and wake benches, noise at ss_cold and ff_hot, and the crossings.
+| release_step | release_step_mv | 0.946 | 1.09 | 1.23 |
+| ramp_hold | ramp_hold_mv | 0.038 | 0.033 | 0.046 |
+| noise | noise_lsb | 0.364 | 0.302 | 0.461 |
+| stability | phase_margin_deg | 96.3 | | |
+| startup | settle_ns | 317.4 | | |
