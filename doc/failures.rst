@@ -190,3 +190,55 @@ schematic, and the counter fault's patch the old counter, so both patches failed
 signoff counted them as errors. Both patches were made again against the current files, and
 each was checked on a patched copy (powerdown at ff_hot reads 1023 nA, the logic bench 589
 failures) before the next whole run.
+
+Deep n-well at the strip's side edges
+-------------------------------------
+
+A deep n-well that runs to both side edges merges with the neighbour's in a row of strips, but
+Magic's full rules check its n-well ring on the strip alone and flag both edges (nwell.5a, the
+ring must reach 0.4 um outside the deep n-well). The deep n-well now stays 3.2 um inside each
+edge. That leaves a p-well 11.5 um wide, so the input pair, the tail cascodes and the tail
+sources take two rows each.
+
+az_bar and az_buffered shorted in met3
+--------------------------------------
+
+In the first drawing of the strip the trunk that takes az_bar up to the T-switches' PMOS ran
+0.3 um beside the control buffer's az_buffered trunk, and az_buffered's via pad reached into
+it. Magic merged the two as one met3 shape, so DRC was clean and LVS found az_bar and
+az_buffered as one net. The two trunks now turn off their buffers' drain track at 4.605 and
+6.005 um, 0.3 um clear of every neighbour.
+
+Ramp to hold read sum's move
+----------------------------
+
+The first ramp-to-hold bench held the comparator away from its trip and subtracted a run with
+a flat ramp, and read 0.84 mV at tt against 0.005 mV on the schematic. The ramp's own stray
+onto hold was 0.048 fF, but sum and hold were 1.12 fF apart, so the 172 mV that the ramp puts
+on sum moved hold as well. That part is shared by the two counts of a conversion and cancels.
+Mirrored az_buffered trunks outside the p-well and vssa strips between the array's sum and
+hold rows brought sum to hold down to 0.42 fF and the ramp's stray to 0.018 fF, and the bench
+now holds sum still with a kit capacitor of Cramp's size driven by an inverted ramp, so it
+reads the ramp's stray alone (0.038 mV at tt).
+
+Noise above the first drawing's at ff_hot
+-----------------------------------------
+
+The first extraction of the strip read 0.467 LSB at ff_hot, against 0.444 LSB for the first
+drawing. The strip puts 28 fF of wiring on sum (21 fF before) and only 25 fF on first (34 fF
+before, when first ran over the array), so the coupling ratio is lower and the comparator's
+noise bandwidth wider. The noise gain also fell from 17.3 to 14.3, because first no longer
+couples 0.78 fF onto hold, a positive feedback that the review asked to remove. Three attempts
+followed, each run with `signoff sim signoff/column.toml noise --corner ff_hot`:
+
+- The trunks that joined sum and hold between the two pair rows ran 0.9 um from first's
+  trunk. The sum and hold spines now land on both rows' gate tracks, which took first to sum
+  from 0.78 to 0.44 fF. The run read 0.4644 LSB.
+- first now crosses the pair's gate tracks in met4 over a vssa patch, and the vssa line beside
+  the sum spine moved from 1.0 to 2.1 um away. The run read 0.4635 LSB.
+- The band-limiting units now have vdd on their top plates and first on their bottom plates,
+  whose plate capacitance adds 3 fF to first. The run read 0.4613 LSB.
+
+The remaining first-to-sum coupling (0.39 fF) is mostly inside the pair's generator cells, and
+most of sum's wiring is the vssa shielding that keeps hold and the ramp off it. The row is met
+(at most 0.6 LSB) but stays 0.017 LSB above the first drawing's figure.
