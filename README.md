@@ -67,8 +67,8 @@ from its block benches at the same corner; "RTL" the logic in Icarus; "flow" the
 flow's own reports. The drawn comparator passes both DRC decks and LVS, and every planted fault
 is caught: the bias generator's swapped power-down cut, Cpix drawn as a varactor, the deep
 n-well left out, the counter's LSB from the half-rate bit, and the model's halved ratio, swapped
-count order and missing parameter file. The comparator is 2824 um2 (31.0 um by 91.1 um) and the
-logic 3887 um2 of sky130hd cells. The crossing corners and a 0.9 V full-scale step, run outside
+count order and missing parameter file. The comparator is drawn in a strip of the channel's pitch,
+20.0 um by 135.9 um (2718 um2), and the logic is 3887 um2 of sky130hd cells. The crossing corners and a 0.9 V full-scale step, run outside
 CI, are recorded in `doc/crossings.rst`.
 
 ![Drawn comparator](doc/comparator.png)
