@@ -633,9 +633,16 @@ rect m3 18.4 18.2 18.9 19.2
 # first from the band-limiting units' bottom plates, held from the held units
 rect m3 7.0 18.0 7.7 18.6
 rect m3 7.3 18.0 7.7 $t56(c)
-m4h 15.6 11.2 13.0
-m4 11.405 15.3 $t6(c)
-via3 11.405 $t6(c)
+m4h 15.6 12.0 13.0
+m4 12.2 15.3 $t6(c)
+stack24 12.2 $t6(c)
+m2 $t6(c) 11.88 12.2
+
+# vss beside held between the capacitors and the second stage
+foreach x {11.3 13.1} {
+    m4 $x 18.6 [expr {$vss6+0.25}] 0.3
+    stack24 $x $vss6
+}
 
 # BIAS AND VSSA LINES UP FROM THE BUS BAND IN MET4
 stack24 8.7 [bus_y vssa]
