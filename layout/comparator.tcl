@@ -724,12 +724,13 @@ stack24 16.7 $th(hold)
 stack24 16.7 $tf(hold)
 
 # sum: the top row's plates joined across the middle and brought down under the vssa
-# sheet in met2; the bottom row's plates join it below the array.
+# sheet in met2; the bottom row's plates join it below the array. The met2 runs as far under
+# cramp_b as under cpix_b, so that col and ramp see sum alike.
 rect m4 7.0 [expr {$r3-0.5}] 13.0 [expr {$r3+0.5}]
 rect m3 9.4 [expr {$r3-0.5}] 10.6 [expr {$r3+0.5}]
 stack24 10.0 $r3
 m2v 10.0 104.0 $r3
-m2 104.0 3.3 13.3
+m2 104.0 3.3 16.7
 stack24 13.3 104.0
 m4 13.3 104.0 [expr {$r0-2.0}] 0.5
 stack24 3.3 104.0
