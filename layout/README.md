@@ -116,26 +116,37 @@ fb is 1.05 um from sum, so the column level joins the two with a short met4 stra
 `make layout` on 2026-12-23. Magic's full DRC found no error on the strip alone and none on
 three strips abutted in a scratch cell.
 
-`signoff run signoff/comparator.toml -j 2` on 2026-12-23 gave SIGNOFF PASS: DRC in KLayout's
-deck and Magic's, LVS, LEF, the start-up row and the no_deep_nwell fault (caught by LVS).
+`signoff run signoff/comparator.toml -j 1` on 2026-12-23 gave SIGNOFF PASS: DRC in KLayout's
+deck and Magic's, LVS, LEF, the start-up row (321.2 ns at tt, 364.8 ns at ss_cold, 278.1 ns at
+ff_hot, at most 1000 ns) and the no_deep_nwell fault, which LVS catches. The Cpix varactor
+fault, planted in a copy of an earlier revision of this drawing, read inl = 13.04 LSB at tt on the model bench
+(at most 2), and its patch applies to this revision.
 
 Couplings in the extraction (`signoff extract signoff/comparator.toml`), in fF:
 
 | From | sum | fb | hold |
 |---|---|---|---|
 | az_buffered | 0.050 | 0.393 | 0.498 |
-| ramp | 5.51 | | 0.018 |
+| ramp | 5.55 | | 0.018 |
 | col | 5.59 | | |
 | first | 0.387 | | 0.070 |
 
-sum and hold are 0.42 fF apart. The column benches were run on 2026-12-23, one bench at one
+sum and hold are 0.45 fF apart. The column benches were run on 2026-12-23, one bench at one
 corner, with `signoff sim signoff/column.toml BENCH --corner CORNER`. The comparator is
 extracted and the other blocks are schematics.
 
 | Bench | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| release_step | release_step_mv | 0.946 | 1.09 | 1.23 |
-| ramp_hold | ramp_hold_mv | 0.038 | 0.033 | 0.046 |
-| noise | noise_lsb | 0.364 | 0.302 | 0.461 |
-| stability | phase_margin_deg | 96.3 | | |
-| startup | settle_ns | 317.4 | | |
+| conversion | code (397 to 403) | 400 | 401 | 400 |
+| conversion | power_uw (at most 70) | 44.3 | 37.7 | 52.6 |
+| small_step | error_lsb (within 3) | | | -0.03 |
+| release_step | release_step_mv (at most 2) | 0.944 | 1.09 | 1.24 |
+| ramp_hold | ramp_hold_mv (at most 0.1) | 0.039 | 0.033 | 0.047 |
+| noise | noise_lsb (at most 0.6) | 0.364 | 0.302 | 0.461 |
+| stability | phase_margin_deg (at least 60) | 96.4 | | |
+| startup | settle_ns (at most 1000) | 321.3 | | |
+
+The first drawing read 400, 400 and 399, and noise at ff_hot 0.444 LSB, 0.017 LSB below the
+strip (see the design failures).
+The whole `signoff run signoff/column.toml`, the offset, powerdown and wake benches and the
+crossings were not run on this drawing.
