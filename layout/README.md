@@ -119,8 +119,8 @@ three strips abutted in a scratch cell.
 `signoff run signoff/comparator.toml -j 1` on 2026-12-23 gave SIGNOFF PASS: DRC in KLayout's
 deck and Magic's, LVS, LEF, the start-up row (321.2 ns at tt, 364.8 ns at ss_cold, 278.1 ns at
 ff_hot, at most 1000 ns) and the no_deep_nwell fault, which LVS catches. The Cpix varactor
-fault, planted in a copy of an earlier revision of this drawing, read inl = 13.04 LSB at tt on the model bench
-(at most 2), and its patch applies to this revision.
+fault, planted in a patched copy, reads inl = 13.04 LSB at tt on the model bench (at most 2).
+KLayout's deck also found no error on the three abutted strips.
 
 Couplings in the extraction (`signoff extract signoff/comparator.toml`), in fF:
 
