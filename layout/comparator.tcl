@@ -630,6 +630,10 @@ rect m3 18.4 0.6 18.9 7.0
 via2 18.65 [bus_y vss]
 rect m3 18.4 18.2 18.9 19.2
 
+# A vssa sheet in met2 under the band-limiting units shields first from az and pd, and its
+# capacitance to first adds to the band limit.
+rect m2 0.8 6.0 7.4 18.2
+
 # first from the band-limiting units' bottom plates, held from the held units
 rect m3 7.0 18.0 7.7 18.6
 rect m3 7.3 18.0 7.7 $t56(c)
