@@ -228,7 +228,7 @@ The first extraction of the strip read 0.467 LSB at ff_hot, against 0.444 LSB fo
 drawing. The strip puts 28 fF of wiring on sum (21 fF before) and only 25 fF on first (34 fF
 before, when first ran over the array), so the coupling ratio is lower and the comparator's
 noise bandwidth wider. The noise gain also fell from 17.3 to 14.3, because first no longer
-couples 0.78 fF onto hold, a positive feedback that the review asked to remove. Three attempts
+couples 0.78 fF onto hold, a positive feedback that the review asked to remove. Four attempts
 followed, each run with `signoff sim signoff/column.toml noise --corner ff_hot`:
 
 - The trunks that joined sum and hold between the two pair rows ran 0.9 um from first's
@@ -238,7 +238,10 @@ followed, each run with `signoff sim signoff/column.toml noise --corner ff_hot`:
   the sum spine moved from 1.0 to 2.1 um away. The run read 0.4635 LSB.
 - The band-limiting units now have vdd on their top plates and first on their bottom plates,
   whose plate capacitance adds 3 fF to first. The run read 0.4613 LSB.
+- A vssa sheet in met2 under those bottom plates shields first from az and pd and brings
+  first's wiring to 33 fF, as much as the first drawing's route over the array gave. The run
+  read 0.4589 LSB.
 
 The remaining first-to-sum coupling (0.39 fF) is mostly inside the pair's generator cells, and
 most of sum's wiring is the vssa shielding that keeps hold and the ramp off it. The row is met
-(at most 0.6 LSB) but stays 0.017 LSB above the first drawing's figure.
+(at most 0.6 LSB) but stays 0.015 LSB above the first drawing's figure.
