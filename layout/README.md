@@ -87,7 +87,8 @@ generated cell. The array has two columns and four rows, with no dummies:
 - col and ramp reach the bottom plates through met2 under the array. col comes down the west
   side to cpix_b and ramp down the east side to cramp_b, each under Chold's sheet.
 - The band-limiting units have vdd on their top plates and first on their bottom plates, so
-  the plates' own capacitance adds to the band limit. The held units have held over vss.
+  the plates' own capacitance adds to the band limit. A vssa sheet in met2 under them shields
+  first from the az and pd lines. The held units have held over vss.
 
 ## Bands and ports
 
@@ -117,7 +118,7 @@ fb is 1.05 um from sum, so the column level joins the two with a short met4 stra
 three strips abutted in a scratch cell.
 
 `signoff run signoff/comparator.toml -j 1` on 2026-12-23 gave SIGNOFF PASS: DRC in KLayout's
-deck and Magic's, LVS, LEF, the start-up row (321.2 ns at tt, 364.8 ns at ss_cold, 278.1 ns at
+deck and Magic's, LVS, LEF, the start-up row (323.5 ns at tt, 367.1 ns at ss_cold, 280.4 ns at
 ff_hot, at most 1000 ns) and the no_deep_nwell fault, which LVS catches. The Cpix varactor
 fault, planted in a patched copy, reads inl = 13.04 LSB at tt on the model bench (at most 2).
 KLayout's deck also found no error on the three abutted strips.
@@ -137,16 +138,18 @@ extracted and the other blocks are schematics.
 
 | Bench | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| conversion | code (397 to 403) | 400 | 401 | 400 |
+| conversion | code (397 to 403) | 401 | 401 | 400 |
+| conversion | ramp rise between the trips (mV) | 400.46 | 401.06 | 399.75 |
 | conversion | power_uw (at most 70) | 44.3 | 37.7 | 52.6 |
 | small_step | error_lsb (within 3) | | | -0.03 |
-| release_step | release_step_mv (at most 2) | 0.944 | 1.09 | 1.24 |
+| release_step | release_step_mv (at most 2) | 0.283 | 0.064 | 0.381 |
 | ramp_hold | ramp_hold_mv (at most 0.1) | 0.039 | 0.033 | 0.047 |
-| noise | noise_lsb (at most 0.6) | 0.364 | 0.302 | 0.461 |
-| stability | phase_margin_deg (at least 60) | 96.4 | | |
-| startup | settle_ns (at most 1000) | 321.3 | | |
+| noise | noise_lsb (at most 0.6) | 0.362 | 0.301 | 0.459 |
+| stability | phase_margin_deg (at least 60) | 96.3 | | |
+| startup | settle_ns (at most 1000) | 323.5 | | |
 
-The first drawing read 400, 400 and 399, and noise at ff_hot 0.444 LSB, 0.017 LSB below the
+The ramp's rise between the two trips is read from the conversion bench's waveforms. The first
+drawing read codes of 400, 400 and 399, and noise at ff_hot 0.444 LSB, 0.015 LSB below the
 strip (see the design failures).
 The whole `signoff run signoff/column.toml`, the offset, powerdown and wake benches and the
 crossings were not run on this drawing.
