@@ -151,5 +151,6 @@ extracted and the other blocks are schematics.
 The ramp's rise between the two trips is read from the conversion bench's waveforms. The first
 drawing read codes of 400, 400 and 399, and noise at ff_hot 0.444 LSB, 0.015 LSB below the
 strip (see the design failures).
+
 The whole `signoff run signoff/column.toml`, the offset, powerdown and wake benches and the
 crossings were not run on this drawing.
