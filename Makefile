@@ -41,7 +41,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 LAYOUTS := comparator column_source column_tile
 
-layout: $(LAYOUTS:%=build/layout/%.gds) build/layout/column_source.lef
+layout: $(LAYOUTS:%=build/layout/%.gds) build/layout/comparator.lef build/layout/column_source.lef
 
 build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
@@ -52,7 +52,7 @@ build/layout/%.gds: layout/%.tcl
 	@grep area_um2 build/layout/$*.log
 
 # Each block's script writes its LEF beside the GDS, and the tile reads both blocks' GDS.
-build/layout/column_source.lef: build/layout/column_source.gds
+build/layout/comparator.lef build/layout/column_source.lef: build/layout/%.lef: build/layout/%.gds
 	@test -s $@ || { echo "Magic wrote no $@"; exit 1; }
 
 build/layout/column_tile.gds: build/layout/comparator.gds build/layout/column_source.gds

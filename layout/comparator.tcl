@@ -85,16 +85,18 @@ array set gencells {}
 proc device {name model w l nf x ybot gate {flip 0}} {
     global dev gencells
     set type [string index $model 0]
-    set topc [expr {$gate eq "top"}]
-    set key "$model $w $l $nf $topc"
+    # One cell for each size, gate contact on top; a device with its contact below is the same
+    # cell turned over, so that matched halves facing each other are drawn identically.
+    set key "$model $w $l $nf"
     if {![info exists gencells($key)]} {
         set gencells($key) [magic::gencell_makecell sky130::sky130_fd_pr__$model w $w l $l nf $nf \
-                                guard 0 topc $topc botc [expr {1-$topc}]]
+                                guard 0 topc 1 botc 0]
     }
     load comparator
     set y [expr {$ybot + $w/2.0}]
     box ${x}um ${y}um ${x}um ${y}um
-    if {$flip} { getcell $gencells($key) h child 0 0 } else { getcell $gencells($key) child 0 0 }
+    set orientation [expr {$gate eq "top" ? ($flip ? "h" : "0") : ($flip ? "180" : "v")}]
+    getcell $gencells($key) $orientation child 0 0
     identify $name
     set dev($name) [list $type $w $l $nf $x $ybot $gate $flip]
 }
