@@ -57,8 +57,12 @@ build/layout/comparator.lef build/layout/column_source.lef: build/layout/%.lef: 
 
 build/layout/column_tile.gds: build/layout/comparator.gds build/layout/column_source.gds
 
-layout-png: build/layout/comparator.gds
-	$(PYTHON_EXE) layout/comparator_png.py $< doc/comparator.png
+LAYOUT_PNGS := $(LAYOUTS:%=doc/%.png)
+
+layout-png: $(LAYOUT_PNGS)
+
+$(LAYOUT_PNGS): doc/%.png: build/layout/%.gds layout/layout_png.py
+	$(PYTHON_EXE) layout/layout_png.py $< $@
 
 # LOGIC FLOW
 # Outside CI, whose flow bench makes the same run in its own folder. The flow's make does not

@@ -217,3 +217,92 @@ those runs, not worked out on paper.
        both runs are recorded.
      - ``make crossings`` on both configurations, recorded
 
+
+Signed-off channel
+------------------
+
+The signed-off channel was read once more from its whole run, its extracted comparator and GDS,
+and the offset bench's 30 samples recomputed. These cases were measured, not worked out on
+paper, and each row's fix landed with the strip of the column pitch.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 25
+     - The gated column offset took out the column line's own change between the two trips, so
+       it left out almost all of the pixel's spread.
+     - high
+     - column_offset gates the ramp's rise to the signal trip less its rise to the reset trip at
+       zero light, over the coupling ratio measured in the same sample. The column line's own
+       change (column_change_mv) and the channel's part (adc_offset_mv) are printed beside it.
+     - offset (column_offset and its stretch row, 30 samples)
+   * - 26
+     - raw_comparator_offset was the ramp's rise to the reset trip less the arm step, so most of
+       it was the comparator's delay times the slope.
+     - medium
+     - The raw offset is read where sum less hold comes back through the difference that autozero
+       left, the comparator's balance point in the reset count, before its delay.
+     - offset (raw_comparator_offset, printed)
+   * - 27
+     - In the first drawing az_buffered ran beside sum for 18 um and coupled 1.63 fF onto sum
+       and fb against 0.61 fF onto hold, so sum stepped 7.1 mV against hold when autozero
+       released.
+     - high
+     - Mirrored az_buffered trunks to the fb-side and hold-side switches, outside the p-well,
+       with vssa between them and the pair's gates.
+     - the project's own row release_step (extracted comparator, every corner, at most 2 mV)
+   * - 28
+     - Only Cpix and Cramp shared a centroid; Chold sat 6.5 um aside, and first coupled more onto
+       hold than onto sum, a positive feedback at the trip.
+     - high
+     - Two columns of 50 fF units, Cpix and Cramp in the outer rows and Chold in the middle two,
+       all on one centre; first kept off the array.
+     - floorplan (capacitor_centroid); code400 and offset on the extraction
+   * - 29
+     - The second stage's held gate ran 70 um over the array and the first stage, with 24 fF of
+       wiring coupled to sum, hold and amp.
+     - medium
+     - The held capacitors sit beside the second stage, on a short route shielded by vss.
+     - second_stage_startup; code400 at ff_hot
+   * - 30
+     - fb was joined to sum at the column level by an ideal short 25 to 30 um from the sum pin.
+     - medium
+     - The fb pin sits about 1 um from the sum pin, and the tile of three strips draws the join.
+     - LVS of the tile (signoff/column_tile.toml)
+   * - 31
+     - LVS merges parallel devices before it compares sizes, so an unbalanced pair or unequal
+       capacitor units would be signed off.
+     - medium
+     - A floorplan bench reads the GDS and prints the centroid offsets of the input pair and of
+       the three capacitors and the number of units drawn unlike their kind.
+     - floorplan (pair_centroid, capacitor_centroid, unequal_units)
+   * - 32
+     - The comparator was 31.0 um wide, so a 1280-column sensor could not tile it at the 20 um
+       channel pitch.
+     - high
+     - The comparator and the column sink are each drawn in a strip 20 um wide that abuts its
+       neighbours.
+     - floorplan (comparator_width, column_source_width); the tile's DRC and LVS
+   * - 40
+     - ``make`` built the netlists and the logic but not the layout, so ``signoff sim`` stopped
+       on a missing GDS.
+     - low
+     - The default target builds every view that the benches read, the layouts and their LEF
+       too.
+     - a fresh clone
+   * - 44
+     - Strips abut side by side, so shared lines drawn vertically would never meet the next
+       strip's, and a ramp line crossing the comparator near sum or hold with 0.25 fF of stray is
+       about 1 LSB at code 400.
+     - high
+     - Every shared line runs across the strip in a horizontal bus band; the ramp's band sits at
+       the top of the array between two vssa shields, and the array's col and ramp joins run
+       under Chold's vssa plates.
+     - the tile of three strips through DRC and LVS, with its band-cut fault; the project's own
+       row ramp_hold (at most 0.1 mV); the floorplan bench

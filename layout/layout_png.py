@@ -1,4 +1,4 @@
-"""Render the drawn comparator to a PNG with KLayout and the kit's layer colours."""
+"""Render a drawn block to a PNG with KLayout and the kit's layer colours."""
 
 import os
 import sys
@@ -11,7 +11,7 @@ LAYERS = ["nwell", "dnwell", "diff", "tap", "poly", "li1", "met1", "met2", "met3
 
 def main():
     if len(sys.argv) != 3:
-        sys.exit("usage: comparator_png.py LAYOUT.gds OUT.png")
+        sys.exit("usage: layout_png.py LAYOUT.gds OUT.png")
     gds, png = sys.argv[1:]
     if not os.path.isfile(gds):
         sys.exit(f"no layout at {gds}; run make layout first")
