@@ -26,6 +26,7 @@ DROOP_CHARGE_FC = 25.0
 # then the signal count at 0.1 V/us, as in a conversion.
 CYCLE = 20e-9
 AUTOZERO_END = 2.0e-6
+ARM_START = AUTOZERO_END + CYCLE  # the sequencer opens the autozero switches a cycle before the arm step
 RESET_COUNT = AUTOZERO_END + 10 * CYCLE
 HOLD = RESET_COUNT + 64 * CYCLE
 SIGNAL_COUNT = HOLD + 50 * CYCLE
@@ -36,8 +37,7 @@ ARM = 0.064
 SLOPE = 0.1e6  # V/s
 TRIP_MARGIN_V = 0.25
 RATIO_HEADROOM = 2.0  # the signal count runs long enough for a coupling ratio of up to 2
-# The logic's bridges switch az and the ramp's arm in 0.2 ns. Part of the arm step reaches sum
-# before the autozero switches open, so slower edges move the reset trip by about 1 mV.
+# The logic's bridges switch az and the ramp's arm in 0.2 ns.
 LOGIC_EDGE = 0.2e-9
 
 
@@ -73,10 +73,10 @@ def pwl(points):
 
 
 def ramp_points(stop):
-    """The ramp generator's output: arm step at the autozero end, two counts, reset between."""
+    """The ramp generator's output: arm step after the autozero end, two counts, reset between."""
     low = RAMP_IDLE - ARM
     reset_top = low + SLOPE * (HOLD - RESET_COUNT)
-    return [(0, RAMP_IDLE), (AUTOZERO_END, RAMP_IDLE), (AUTOZERO_END + LOGIC_EDGE, low),
+    return [(0, RAMP_IDLE), (ARM_START, RAMP_IDLE), (ARM_START + LOGIC_EDGE, low),
             (RESET_COUNT, low), (HOLD, reset_top), (HOLD + 10e-9, low),
             (SIGNAL_COUNT, low), (stop, low + SLOPE * (stop - SIGNAL_COUNT))]
 

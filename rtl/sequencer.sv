@@ -30,6 +30,7 @@ module sequencer #(
   localparam int RESET_CYCLES       = 25;
   localparam int AUTOZERO_CYCLES    = 25;
   localparam int ARM_CYCLES         = 10;
+  localparam int ARM_BREAK_CYCLES   = 1;   // az open before the ramp steps down
   localparam int RESET_COUNT_CYCLES = 64;
   localparam int HOLD_CYCLES        = 50;
   localparam int HOLD_TX_START      = 5;
@@ -139,9 +140,11 @@ module sequencer #(
         next_controls.cnt_rst = 1'b1;
       end
 
+      // The ramp steps down a cycle after az falls. On the same edge, part of the step reached
+      // sum through the autozero switches before their slow buffered gates had opened.
       ARM: begin
         next_controls.sel      = 1'b1;
-        next_controls.ramp_arm = 1'b1;
+        next_controls.ramp_arm = next_cycle >= CYCLE_BITS'(ARM_BREAK_CYCLES);
       end
 
       RESET_COUNT: begin

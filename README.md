@@ -25,9 +25,18 @@ sink run from vdd5 (4.5 to 5.5 V) on g5v0d10v5 devices, the comparator and logic
 The column line and the ramp couple through two matched 100 fF MIM capacitors onto the summing
 node, and a 200 fF MIM capacitor holds the other input at its autozero level, so the comparator
 always trips at that one operating point whatever the signal. Every capacitor of the comparator
-is built of equal 50 fF units, so that Cpix and Cramp share a centroid. The autozero switches are
+is built of equal 50 fF units, and Cpix, Cramp and Chold share one centroid. The autozero switches are
 T-switches whose middle nodes sit at replicas of the levels they guard, so nothing leaks onto sum,
 hold or the second stage's held gate between the two trips, even at 125 C.
+
+The per-column blocks are drawn in one strip of the 20 um channel pitch, twice a 10 um pixel's,
+so that a row of channels abuts side by side: the column sink at the array edge, where col
+enters from the pixel column, and the comparator below it. Every line that a row of channels
+shares (ramp, az, pd, the bias lines, the supplies and grounds) crosses the strip in a
+horizontal bus band and joins the next strip's by abutment. A tile of three strips is signed off
+through DRC and LVS as its own cell.
+
+![Three strips of the column sink over the comparator](doc/column_tile.png)
 
 ## Results
 
