@@ -799,6 +799,22 @@ via3 18.65 $vss6
 pin_rect sum metal4 3.0 65.3 3.6 65.9
 pin_rect fb metal4 1.45 64.35 1.95 64.85
 
+# THIRD BAND-LIMITING UNIT
+# Everything above the small capacitors is stretched up by one unit row, and the wires that
+# cross the cut are stretched with it. The third unit sits in the gap on the west, under
+# first's trunk and the vdd line that already reach the unit below it.
+set lift 6.0
+set cut 18.7
+box 0um ${cut}um 20um ${top}um
+select area
+stretch n ${lift}um
+select clear
+set top [expr {$top + $lift}]
+cap_unit cband_c $small_w 21.6 1
+rect m3 0.7 18.2 7.56 19.0
+rect m2 0.8 18.2 7.4 24.2
+rect m4 0.7 18.24 1.18 24.24
+
 # OUTPUT
 select top cell
 box 0um 0um 20um ${top}um
