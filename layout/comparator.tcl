@@ -739,6 +739,8 @@ m2v 10.0 104.0 $r3
 m2 104.0 3.3 16.7
 stack24 13.3 104.0
 m4 13.3 104.0 [expr {$r0-2.0}] 0.5
+rect m4 13.05 104.5 16.8 [expr {$r0-2.0}]
+
 stack24 3.3 104.0
 m4 3.3 $tf(sum) [expr {$r0-2.0}] 0.6
 stack24 3.3 $th(sum)
@@ -801,10 +803,10 @@ via3 18.65 $vss6
 pin_rect sum metal4 3.0 65.3 3.6 65.9
 pin_rect fb metal4 1.45 64.35 1.95 64.85
 
-# THIRD BAND-LIMITING UNIT
+# BAND-LIMITING TRIM
 # Everything above the small capacitors is stretched up by one unit row, and the wires that
-# cross the cut are stretched with it. The third unit sits in the gap on the west, under
-# first's trunk and the vdd line that already reach the unit below it.
+# cross the cut are stretched with it. The trim capacitor sits in the gap on the west, on
+# first's trunk and under the vdd line that reach the unit below it.
 set lift 6.0
 set cut 18.7
 box 0um ${cut}um 20um ${top}um
@@ -812,10 +814,13 @@ select area
 stretch n ${lift}um
 select clear
 set top [expr {$top + $lift}]
-cap_unit cband_c $small_w 21.6 1
-rect m3 0.7 18.2 7.56 19.0
+set trim_cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 3 l 3]
+load comparator
+box 4.9um 21.6um 4.9um 21.6um
+getcell $trim_cell child 0 0
+identify cband_trim
+rect m3 3.0 18.2 7.7 20.3
 rect m2 0.8 18.2 7.4 24.2
-rect m4 0.7 18.24 1.18 24.24
 
 # OUTPUT
 select top cell
