@@ -296,3 +296,33 @@ followed, each run with `signoff sim signoff/column.toml noise --corner ff_hot`:
 The remaining first-to-sum coupling (0.39 fF) is mostly inside the pair's generator cells, and
 most of sum's wiring is the vssa shielding that keeps hold and the ramp off it. The row is met
 (at most 0.6 LSB) but stays 0.015 LSB above the first drawing's figure.
+
+Three further attempts, on the bias generator with the 1 uA feed, where the strip read
+0.356, 0.297 and 0.450 LSB at tt, ss_cold and ff_hot and codes of 401, 401 and 400. Each noise
+figure is from `signoff sim signoff/column.toml noise --corner CORNER`, each code from the
+conversion bench at the same corner.
+
+- A third 50 fF band-limiting unit on first, in a unit row stretched in above the small
+  capacitors, read 0.342, 0.285 and 0.430 LSB. The codes read 400, 403 and 399. The ramp's rise
+  between the trips stayed at 400.46 mV at tt and 399.73 mV at ff_hot but went from 401.06 to
+  403.00 mV at ss_cold. With 183 fF on first, the first stage lags a ramp by about 300 ns at
+  ss_cold. The reset count's ramp crosses balance only 340 ns after it starts, before first
+  has caught up with it, while the signal count has tracked for microseconds, so the reset
+  trip's delay was 39 ns shorter than the signal trip's (312 against 351 ns). A whole unit is
+  too much.
+- A trim capacitor of W = L = 3 um (about 19 fF) in its place read 0.3496, 0.2911 and 0.4405
+  LSB and codes of 400, 402 and 399 (rise 400.46, 401.74 and 399.74 mV).
+- The couplings in the extraction were balanced already (col 5.590 fF and ramp 5.546 fF onto
+  sum, col nothing onto hold, ramp 0.018 fF onto hold, neither col nor ramp onto first or the
+  held gate). The rise above 400 mV is the column line's own fall between the trips (400.17 to
+  400.38 mV against a settled step of 400.00 mV), the 0.04 fF imbalance (0.17 mV) and, at
+  ss_cold, the first stage's lag. sum's met4 stub below cramp_b, widened east to 16.8 um, puts
+  the ramp's stray 0.07 fF above the column's (5.663 against 5.590 fF), which takes 0.4 mV off
+  the rise at every corner. The rise then read 400.02, 401.39 and 399.24 mV, and the codes 400,
+  401 and 399.
+
+The ramp's rise spreads 2.15 mV between ss_cold and ff_hot, so no ratio gives 400 at both tt
+and ss_cold without ff_hot falling below the first drawing's 399. The ss_cold code stays at
+401 until the first stage's lag at ss_cold is shorter. The lower rise also costs ff_hot a code
+on the small step, which reads -1.03 LSB (99 for 100.03 mV) against -0.03 before the trim and
+-1.02 on the first drawing.

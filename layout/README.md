@@ -2,7 +2,7 @@
 
 `layout/comparator.tcl` draws the comparator of `spice/comparator.spice` (both stages, the
 control buffers, Cpix, Cramp, Chold, the band-limiting capacitor on the first stage's output
-and the second stage's held capacitor) in Magic, in a strip exactly 20.00 um wide for the
+with its trim, and the second stage's held capacitor) in Magic, in a strip exactly 20.00 um wide for the
 channel's 20 um pitch. Every transistor and capacitor is a cell of the PDK's own generators,
 placed one instance per device, and the script draws the wells, taps and wiring itself.
 `make layout` writes `build/layout/comparator.gds` and `build/layout/comparator.lef`, and
@@ -10,7 +10,7 @@ placed one instance per device, and the script draws the wells, taps and wiring 
 
 ![Drawn comparator](../doc/comparator.png)
 
-The strip is 20.0 um by 135.9 um (2718 um2), with its origin at the lower left. Strips are
+The strip is 20.0 um by 141.9 um (2838 um2), with its origin at the lower left. Strips are
 placed side by side by translation, the column sink sits on the top edge and the counter under
 the bottom edge.
 
@@ -21,12 +21,12 @@ From the bottom edge up:
 | Height (um) | Contents |
 |---|---|
 | 0 to 6.3 | bus band: vss, az, pd, vdd, vtail, vtailc, vssa |
-| 6.9 to 18.3 | band-limiting units (west) and held units (east), beside the second stage |
-| 19.0 to 29.0 | NMOS of the second stage and the control buffers on the substrate (vss) |
-| 31.0 to 48.3 | PMOS rows in one n-well across the strip (vdd): buffers and second stage, T-switch halves and the first stage's other PMOS, mirror |
-| 47.2 to 102.4 | deep n-well with the first stage's p-well (vssa): T-switch NMOS, input pair, tail cascodes, tail sources |
-| 104.4 to 130.5 | capacitor array |
-| 131.7 to 135.9 | col line, vssa shields, ramp and vss bands |
+| 6.9 to 24.3 | band-limiting units and their trim (west), held units (east), beside the second stage |
+| 25.0 to 35.0 | NMOS of the second stage and the control buffers on the substrate (vss) |
+| 37.0 to 54.3 | PMOS rows in one n-well across the strip (vdd): buffers and second stage, T-switch halves and the first stage's other PMOS, mirror |
+| 53.2 to 108.4 | deep n-well with the first stage's p-well (vssa): T-switch NMOS, input pair, tail cascodes, tail sources |
+| 110.4 to 136.5 | capacitor array |
+| 137.7 to 141.9 | col line, vssa shields, ramp and vss bands |
 
 The deep n-well runs from x = 3.2 to 16.8 um, so it keeps the 6.3 um deep n-well spacing to
 the neighbour's. Its n-well ring is closed by the PMOS rows' n-well below and by 1.43 um
@@ -63,12 +63,13 @@ strip's axis (x = 10 um).
   deep n-well's p-well. fb_mid (hold_mid) lies between each trunk and fb (hold), and a vssa
   track separates the switches' gate track from the pair's gate tracks.
 - first crosses the pair's gate tracks in met4 over a vssa patch. The held capacitors' top
-  plates reach the second stage's held trunk in met4 over 10 um.
+  plates reach the second stage's held trunk in met4 over 17 um.
 
 ## Capacitor array
 
 All twelve capacitors are 50 fF units (cap_mim_m3_1, W = L = 5), each its own instance of one
-generated cell. The array has two columns and four rows, with no dummies:
+generated cell. The band-limiting trim (cband_trim, W = L = 3, about 19 fF) is the only other
+capacitor. The array has two columns and four rows, with no dummies:
 
 | Row | West | East |
 |---|---|---|
@@ -86,9 +87,13 @@ generated cell. The array has two columns and four rows, with no dummies:
   the sum and hold rows' top plates.
 - col and ramp reach the bottom plates through met2 under the array. col comes down the west
   side to cpix_b and ramp down the east side to cramp_b, each under Chold's sheet.
+- sum's met4 stub below cramp_b is widened east to x = 16.8 um, so that the ramp's stray on
+  sum is 0.07 fF above the column's (see the design failures).
 - The band-limiting units have vdd on their top plates and first on their bottom plates, so
   the plates' own capacitance adds to the band limit. A vssa sheet in met2 under them shields
   first from the az and pd lines. The held units have held over vss.
+- The trim sits above the upper band-limiting unit, on the same vdd line and first trunk, with
+  the vssa sheet carried under it.
 
 ## Bands and ports
 
@@ -97,63 +102,66 @@ the next strip's by abutment. The LEF gives each port on its band or at its edge
 
 | Port | Layer | Place (um) |
 |---|---|---|
-| vss | met2 | bands at y = 0.4 to 1.2 and 134.7 to 135.9 (the top edge) |
+| vss | met2 | bands at y = 0.4 to 1.2 and 140.7 to 141.9 (the top edge) |
 | az | met2 | band at y = 1.5 to 1.9 |
 | pd | met2 | band at y = 2.2 to 2.6 |
 | vdd | met2 | band at y = 2.9 to 3.7 |
 | vtail | met2 | band at y = 4.1 to 4.5 |
 | vtailc | met2 | band at y = 4.8 to 5.2 |
-| vssa | met2 | bands at y = 5.5 to 6.3, 132.4 to 132.8 and 134.0 to 134.4 |
-| ramp | met2 | band at y = 133.1 to 133.7, between the top vssa bands |
+| vssa | met2 | bands at y = 5.5 to 6.3, 138.4 to 138.8 and 140.0 to 140.4 |
+| ramp | met2 | band at y = 139.1 to 139.7, between the top vssa bands |
 | col | met3 | top edge, x = 2.7 to 3.3 |
 | out | met1 | bottom edge, x = 15.875 to 16.135 |
-| sum | met4 | sum spine, x = 3.0 to 3.6, y = 65.3 to 65.9 |
-| fb | met4 | beside sum, x = 1.45 to 1.95, y = 64.35 to 64.85 |
+| sum | met4 | sum spine, x = 3.0 to 3.6, y = 71.3 to 71.9 |
+| fb | met4 | beside sum, x = 1.45 to 1.95, y = 70.35 to 70.85 |
 
 fb is 1.05 um from sum, so the column level joins the two with a short met4 strap.
 
 ## Results
 
-`make layout` on 2026-12-23. Magic's full DRC found no error on the strip alone and none on
-three strips abutted in a scratch cell.
-
-`signoff run signoff/comparator.toml -j 1` on 2026-12-23 gave SIGNOFF PASS: DRC in KLayout's
-deck and Magic's, LVS, LEF, the start-up row (323.5 ns at tt, 367.1 ns at ss_cold, 280.4 ns at
-ff_hot, at most 1000 ns) and the no_deep_nwell fault, which LVS catches. The Cpix varactor
-fault, planted in a patched copy, reads inl = 13.04 LSB at tt on the model bench (at most 2).
-KLayout's deck also found no error on the three abutted strips.
+`signoff run signoff/comparator.toml -j 2` on 2026-12-23 gave SIGNOFF PASS: DRC in KLayout's
+deck and Magic's, LVS, LEF, the start-up row (336.1 ns at tt, 381.3 ns at ss_cold, 291.3 ns at
+ff_hot, at most 1000 ns) and the no_deep_nwell fault, which LVS catches.
+`signoff run signoff/column_tile.toml -j 2` gave SIGNOFF PASS on three strips of the sink over
+the comparator. The Cpix varactor fault's patch still applies, but its model bench was not run
+on this drawing (13.04 LSB at tt on the one before).
 
 Couplings in the extraction (`signoff extract signoff/comparator.toml`), in fF:
 
 | From | sum | fb | hold |
 |---|---|---|---|
 | az_buffered | 0.050 | 0.393 | 0.498 |
-| ramp | 5.55 | | 0.018 |
-| col | 5.59 | | |
-| first | 0.387 | | 0.070 |
+| ramp | 5.663 | | 0.012 |
+| col | 5.590 | | |
+| first | 0.387 | 0.106 | 0.070 |
 
-sum and hold are 0.45 fF apart. The column benches were run on 2026-12-23, one bench at one
-corner, with `signoff sim signoff/column.toml BENCH --corner CORNER`. The comparator is
-extracted and the other blocks are schematics.
+sum and hold are 0.53 fF apart. Neither col nor ramp couples onto first or the held gate. first
+carries 39 fF of wiring beside its band-limiting units and trim.
+
+The column benches were run on 2026-12-23 with the bias generator's 1 uA feed, one bench at
+one corner, with `signoff sim signoff/column.toml BENCH --corner CORNER -j 1`. The comparator
+and the sink are extracted, and the other blocks are schematics.
 
 | Bench | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| conversion | code (397 to 403) | 401 | 401 | 400 |
-| conversion | ramp rise between the trips (mV) | 400.46 | 401.06 | 399.75 |
-| conversion | power_uw (at most 70) | 44.3 | 37.7 | 52.6 |
-| small_step | error_lsb (within 3) | | | -0.03 |
-| release_step | release_step_mv (at most 2) | 0.283 | 0.064 | 0.381 |
-| ramp_hold | ramp_hold_mv (at most 0.1) | 0.039 | 0.033 | 0.047 |
-| noise | noise_lsb (at most 0.6) | 0.362 | 0.301 | 0.459 |
-| stability | phase_margin_deg (at least 60) | 96.3 | | |
-| startup | settle_ns (at most 1000) | 323.5 | | |
+| conversion | code (397 to 403) | 400 | 401 | 399 |
+| conversion | ramp rise between the trips (mV) | 400.02 | 401.39 | 399.24 |
+| conversion | reset trip after the reset count's start (ns, count 1280) | 782 | 633 | 720 |
+| conversion | power_uw (at most 70) | 46.1 | 40.7 | 52.2 |
+| small_step | error_lsb (within 3) | | | -1.03 |
+| release_step | release_step_mv (at most 2) | 0.285 | 0.012 | 0.456 |
+| ramp_hold | ramp_hold_mv (at most 0.1) | 0.033 | 0.027 | 0.040 |
+| noise | noise_lsb (at most 0.6) | 0.349 | 0.291 | 0.440 |
+| stability | phase_margin_deg (at least 60) | 96.0 | | |
+| startup | settle_ns (at most 1000) | 336.1 | | |
+| powerdown | ipd_na (at most 200) | | | 20.95 |
 
-The ramp's rise between the two trips is read from the conversion bench's waveforms. The first
-drawing read codes of 400, 400 and 399, and noise at ff_hot 0.444 LSB, 0.015 LSB below the
-strip (see the design failures).
+The ramp's rise between the two trips is read from the conversion bench's waveforms. Before the
+trim and the wider stub the strip read codes of 401, 401 and 400 and noise of 0.356, 0.297 and
+0.450 LSB. The floorplan bench reads widths of 20 um, centroid offsets of 0 and no unequal unit.
 
-The whole `signoff run signoff/column.toml`, the offset, powerdown and wake benches and the
-crossings were not run on this drawing.
+The whole `signoff run signoff/column.toml`, the offset and wake benches and the crossings were
+not run on this drawing.
 
 # Column sink layout
 
