@@ -742,7 +742,6 @@ m2 104.0 3.3 16.7
 stack24 13.3 104.0
 m4 13.3 104.0 [expr {$r0-2.0}] 0.5
 rect m4 13.05 104.5 16.8 [expr {$r0-2.0}]
-
 stack24 3.3 104.0
 m4 3.3 $tf(sum) [expr {$r0-2.0}] 0.6
 stack24 3.3 $th(sum)
@@ -807,8 +806,9 @@ pin_rect fb metal4 1.45 64.35 1.95 64.85
 
 # BAND-LIMITING TRIM
 # Everything above the small capacitors is stretched up by one unit row, and the wires that
-# cross the cut are stretched with it. The trim capacitor sits in the gap on the west, on
-# first's trunk and under the vdd line that reach the unit below it.
+# cross the cut are stretched with it, so every height above 18.7 um in this script ends up
+# 6 um higher in the GDS. The trim capacitor sits in the gap on the west, on first's trunk and
+# under the vdd line that reach the unit below it.
 set lift 6.0
 set cut 18.7
 box 0um ${cut}um 20um ${top}um
