@@ -807,11 +807,12 @@ pin_rect fb metal4 1.45 64.35 1.95 64.85
 # BAND-LIMITING TRIM
 # Everything above the small capacitors is stretched up by one unit row, and the wires that
 # cross the cut are stretched with it, so every height above 18.7 um in this script ends up
-# 6 um higher in the GDS. The trim capacitor sits in the gap on the west, on first's trunk and
-# under the vdd line that reach the unit below it.
+# 6 um higher in the GDS. The box reaches past both side edges so that nothing is left
+# behind. The trim capacitor sits in the gap on the west, on first's trunk and under the vdd
+# line that reach the unit below it.
 set lift 6.0
 set cut 18.7
-box 0um ${cut}um 20um ${top}um
+box -20um ${cut}um 40um ${top}um
 select area
 stretch n ${lift}um
 select clear
