@@ -326,3 +326,13 @@ and ss_cold without ff_hot falling below the first drawing's 399. The ss_cold co
 401 until the first stage's lag at ss_cold is shorter. The lower rise also costs ff_hot a code
 on the small step, which reads -1.03 LSB (99 for 100.03 mV) against -0.03 before the trim and
 -1.02 on the first drawing.
+
+Varactor fault left beside the strip
+------------------------------------
+
+The band-limiting trim is made room for by stretching everything above the small capacitors
+up by 6 um. The first stretch selected only the strip's own 20 um, so the Cpix varactor
+fault's two varactors, which are drawn beside the array past the east edge, stayed where they
+were while the array moved. The model bench on the patched copy then stopped on a missing hold
+vector instead of reading the fault. The stretch now selects past both side edges, and the
+fault reads inl = 13.04 LSB at tt again.

@@ -123,8 +123,8 @@ fb is 1.05 um from sum, so the column level joins the two with a short met4 stra
 deck and Magic's, LVS, LEF, the start-up row (336.1 ns at tt, 381.3 ns at ss_cold, 291.3 ns at
 ff_hot, at most 1000 ns) and the no_deep_nwell fault, which LVS catches.
 `signoff run signoff/column_tile.toml -j 2` gave SIGNOFF PASS on three strips of the sink over
-the comparator. The Cpix varactor fault's patch still applies, but its model bench was not run
-on this drawing (13.04 LSB at tt on the one before).
+the comparator. The Cpix varactor fault, planted in a patched copy, reads inl = 13.04 LSB at tt
+on the model bench (at most 2).
 
 Couplings in the extraction (`signoff extract signoff/comparator.toml`), in fF:
 
@@ -155,6 +155,7 @@ and the sink are extracted, and the other blocks are schematics.
 | stability | phase_margin_deg (at least 60) | 96.0 | | |
 | startup | settle_ns (at most 1000) | 336.1 | | |
 | powerdown | ipd_na (at most 200) | | | 20.95 |
+| model | inl_lsb (at most 2) | | | 0.304 |
 
 The ramp's rise between the two trips is read from the conversion bench's waveforms. Before the
 trim and the wider stub the strip read codes of 401, 401 and 400 and noise of 0.356, 0.297 and
