@@ -298,7 +298,7 @@ most of sum's wiring is the vssa shielding that keeps hold and the ramp off it. 
 (at most 0.6 LSB) but stays 0.015 LSB above the first drawing's figure.
 
 Three further attempts, on the bias generator with the 1 uA feed, where the strip read
-0.356, 0.297 and 0.450 LSB at tt, ss_cold and ff_hot and codes of 401, 401 and 400. Each noise
+0.356, 0.297 and 0.450 LSB at tt, ss_cold and ff_hot and codes of 401 at tt and ss_cold. Each noise
 figure is from `signoff sim signoff/column.toml noise --corner CORNER`, each code from the
 conversion bench at the same corner.
 
@@ -321,11 +321,11 @@ conversion bench at the same corner.
   the rise at every corner. The rise then read 400.02, 401.39 and 399.24 mV, and the codes 400,
   401 and 399.
 
-The ramp's rise spreads 2.15 mV between ss_cold and ff_hot, so no ratio gives 400 at both tt
-and ss_cold without ff_hot falling below the first drawing's 399. The ss_cold code stays at
+The ramp's rise spreads 2.15 mV between ss_cold and ff_hot, so a ratio that took ss_cold's rise
+under 401 mV would take ff_hot's under 399 mV, below the first drawing's code of 399. The ss_cold code stays at
 401 until the first stage's lag at ss_cold is shorter. The lower rise also costs ff_hot a code
-on the small step, which reads -1.03 LSB (99 for 100.03 mV) against -0.03 before the trim and
--1.02 on the first drawing.
+on the small step, which reads -1.03 LSB (99 for 100.03 mV) against -0.03 on the strip with
+the bias generator before the 1 uA feed, and -1.02 on the first drawing.
 
 Varactor fault left beside the strip
 ------------------------------------

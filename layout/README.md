@@ -158,8 +158,8 @@ and the sink are extracted, and the other blocks are schematics.
 | model | inl_lsb (at most 2) | | | 0.304 |
 
 The ramp's rise between the two trips is read from the conversion bench's waveforms. Before the
-trim and the wider stub the strip read codes of 401, 401 and 400 and noise of 0.356, 0.297 and
-0.450 LSB. The floorplan bench reads widths of 20 um, centroid offsets of 0 and no unequal unit.
+trim and the wider stub the strip read codes of 401 at tt and ss_cold and noise of 0.356, 0.297
+and 0.450 LSB. The floorplan bench reads widths of 20 um, centroid offsets of 0 and no unequal unit.
 
 The whole `signoff run signoff/column.toml`, the offset and wake benches and the crossings were
 not run on this drawing.
