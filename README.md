@@ -68,7 +68,7 @@ flow's own reports. The drawn comparator passes both DRC decks and LVS, and ever
 is caught: the bias generator's swapped power-down cut, Cpix drawn as a varactor, the deep
 n-well left out, the counter's LSB from the half-rate bit, and the model's halved ratio, swapped
 count order and missing parameter file. The comparator is drawn in a strip of the channel's pitch,
-20.0 um by 135.9 um (2718 um2), and the logic is 3887 um2 of sky130hd cells. The crossing corners and a 0.9 V full-scale step, run outside
+20.0 um by 141.9 um (2838 um2), and the logic is 3887 um2 of sky130hd cells. The crossing corners and a 0.9 V full-scale step, run outside
 CI, are recorded in `doc/crossings.rst`.
 
 ![Drawn comparator](doc/comparator.png)
