@@ -731,7 +731,9 @@ stack24 16.7 $tf(hold)
 
 # sum: the top row's plates joined across the middle and brought down under the vssa
 # sheet in met2; the bottom row's plates join it below the array. The met2 runs as far under
-# cramp_b as under cpix_b, so that col and ramp see sum alike.
+# cramp_b as under cpix_b, and the stub below cramp_b is widened east so that the ramp's stray
+# on sum is 0.07 fF above the column's. That takes 0.4 mV off the ramp's rise between the
+# trips, which the column line's own fall and the first stage's lag at ss_cold push up.
 rect m4 7.0 [expr {$r3-0.5}] 13.0 [expr {$r3+0.5}]
 rect m3 9.4 [expr {$r3-0.5}] 10.6 [expr {$r3+0.5}]
 stack24 10.0 $r3
@@ -739,6 +741,7 @@ m2v 10.0 104.0 $r3
 m2 104.0 3.3 16.7
 stack24 13.3 104.0
 m4 13.3 104.0 [expr {$r0-2.0}] 0.5
+rect m4 13.05 104.5 16.8 [expr {$r0-2.0}]
 stack24 3.3 104.0
 m4 3.3 $tf(sum) [expr {$r0-2.0}] 0.6
 stack24 3.3 $th(sum)
@@ -800,6 +803,27 @@ via3 18.65 $vss6
 # fb sits beside sum, so that the column level joins them with a short strap.
 pin_rect sum metal4 3.0 65.3 3.6 65.9
 pin_rect fb metal4 1.45 64.35 1.95 64.85
+
+# BAND-LIMITING TRIM
+# Everything above the small capacitors is stretched up by one unit row, and the wires that
+# cross the cut are stretched with it, so every height above 18.7 um in this script ends up
+# 6 um higher in the GDS. The box reaches past both side edges so that nothing is left
+# behind. The trim capacitor sits in the gap on the west, on first's trunk and under the vdd
+# line that reach the unit below it.
+set lift 6.0
+set cut 18.7
+box -20um ${cut}um 40um ${top}um
+select area
+stretch n ${lift}um
+select clear
+set top [expr {$top + $lift}]
+set trim_cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 3 l 3]
+load comparator
+box 4.9um 21.6um 4.9um 21.6um
+getcell $trim_cell child 0 0
+identify cband_trim
+rect m3 3.0 18.2 7.7 20.3
+rect m2 0.8 18.2 7.4 24.2
 
 # OUTPUT
 select top cell
