@@ -336,3 +336,19 @@ fault's two varactors, which are drawn beside the array past the east edge, stay
 were while the array moved. The model bench on the patched copy then stopped on a missing hold
 vector instead of reading the fault. The stretch now selects past both side edges, and the
 fault reads inl = 13.04 LSB at tt again.
+
+Arm step through the autozero switches
+--------------------------------------
+
+The sequencer lowered az and armed the ramp on the same clock edge. The comparator's control
+buffers and the strip's longer, shielded az_buffered trunks open the autozero switches several
+nanoseconds after the edge at ss_cold, and the part of the 64 mV arm step that arrived before
+then was absorbed by the closed loop. On the strip the model bench read an injection of
+-28.2 mV at ss_cold (-8.0 mV on the first drawing), so the reset count reached balance only
+about 340 ns after it started, before the first stage had recovered from the arm step. The reset
+trip's delay was then 10 ns shorter than the signal trip's (268.6 against 279.0 ns), the model's
+INL read 0.543 LSB at ss_cold (0.052 on the first drawing) and it disagreed with the
+transistors by 1 LSB. The sequencer now opens the switches a cycle (20 ns) before the ramp steps
+down, and the model's comparator runs do the same. With `signoff sim signoff/column.toml model
+--corner ss_cold` the injection then read -4.2 mV, the two delays 279.0 and 279.0 ns and the
+INL 0.055 LSB.
