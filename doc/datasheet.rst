@@ -279,26 +279,52 @@ three (ratio halved, count order swapped, parameter file missing, each by tests/
 Area
 ----
 
+The per-column blocks are drawn in strips of the 20 um channel pitch, which abut side by side
+along the row. The column sink sits at the array edge and the comparator below it. Sizes are
+read from the GDS by the floorplan bench, areas from LVS.
+
 .. list-table::
    :header-rows: 1
-   :widths: 30 20 50
+   :widths: 30 14 14 14 28
 
    * - Part
-     - Area
+     - Width (um)
+     - Height (um)
+     - Area (um2)
      - Source
    * - comparator, drawn
-     - 2824 um2 (31.0 by 91.1 um)
-     - comparator.area_um2 of the run, from ``layout/comparator.tcl``
+     - 20.0
+     - 141.9
+     - 2838
+     - ``layout/comparator.tcl``; floorplan and comparator.area_um2 of the run
+   * - column sink, drawn
+     - 20.0
+     - 17.4
+     - 348
+     - ``layout/column_source.tcl``; floorplan and column_source.area_um2
+   * - strip of one channel (sink over comparator)
+     - 20.0
+     - 159.3
+     - 3186
+     - the two blocks stacked
+   * - tile of three strips
+     - 60.0
+     - 159.3
+     - 9558
+     - ``layout/column_tile.tcl``; column_tile.area_um2
    * - logic, standard cells
-     - 3887 um2 (515 cells)
+     -
+     -
+     - 3887 (515 cells)
      - flow.area_um2 of the run, sky130hd, including 136 tap cells
    * - logic, die of the flow
-     - 12117 um2
+     -
+     -
+     - 12117
      - flow.die_area_um2 of the run, at 30% core utilisation
 
-The comparator is larger than its 20 by 60 um target, mostly because of the ring of dummy
-capacitor units around its array. The pixel, sink, bias generator and row
-driver are not drawn yet.
+The pixel, the bias generator and the row driver are not drawn yet, and the counter has not
+been placed in a strip of the pitch.
 
 Power
 -----
@@ -528,10 +554,25 @@ The column line, the ramp, and the comparator's output with az, from the convers
 Layout and schematics
 ---------------------
 
+.. image:: column_tile.png
+
+Three strips abutted (``layout/column_tile.tcl``), each the column sink over the comparator.
+Every shared line crosses the strips in a horizontal bus band: the bias, control and supply
+bands at the comparator's foot, the ramp between vssa shields with vss at its head, and vbias,
+vcasc and vss in the sink. The tile passes both DRC decks and LVS against three channels that
+share those lines.
+
 .. image:: comparator.png
 
-The comparator as drawn in Magic (``layout/comparator.tcl``), with its capacitor array of 50 fF
-units, the first stage's NMOS in a deep n-well, and dummies around both.
+The comparator (``layout/comparator.tcl``), from the bottom: its bus bands, the band-limiting
+and held capacitors beside the second stage, the second stage and control buffers, the PMOS rows,
+the first stage's NMOS in a deep n-well, and the capacitor array of 50 fF units with Cpix,
+Cramp and Chold on one centroid.
+
+.. image:: column_source.png
+
+The column sink (``layout/column_source.tcl``): four cascode and four source units interleaved
+in two rows, between its bias bands.
 
 .. image:: first_stage.png
 

@@ -94,13 +94,13 @@ last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that all that failed
 
 | Command | What it does |
 |---|---|
-| `make` | builds every view that the benches read: the leaf netlists, the logic and the drawn comparator |
+| `make` | builds every view that the benches read: the leaf netlists, the logic, and the drawn blocks with their LEF and the tile |
 | `make convert` | builds them and runs the typical conversion, printing its code |
 | `make test` | builds everything, runs pytest and `signoff run` on each configuration, and prints `signoff/pending` |
-| `make layout` | draws the comparator, the column sink and the sink's tile of three strips in Magic into `build/layout/` (GDS, and the sink's LEF) |
+| `make layout` | draws the comparator, the column sink and the tile of three strips in Magic into `build/layout/` (GDS, and each block's LEF) |
 | `make crossings` | outside CI: each block's shortest bench at the crossing corners, recorded in `doc/crossings.rst` |
 | `make fullscale` | outside CI: a 0.9 V step with the full 1152-code signal count at each corner, recorded there too |
-| `make layout-png` | redraws `doc/comparator.png` from the layout with KLayout |
+| `make layout-png` | redraws the pictures of the drawn blocks and the tile (`doc/comparator.png`, `doc/column_source.png`, `doc/column_tile.png`) with KLayout |
 | `make flow` | outside CI: the logic through the stock OpenROAD flow (sky130hd) into `build/flow` |
 | `make datasheet` | redraws the datasheet's plots from a whole run's folder and the stages' schematics |
 
@@ -111,13 +111,13 @@ last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that all that failed
 | Folder | Contents |
 |---|---|
 | `xschem/` | analog leaf cells: row_driver, pixel, column_source, first_stage, second_stage, bias_generator |
-| `spice/` | the SPICE levels above them: comparator and column, and the sink's tile of three strips |
-| `layout/` | the Magic scripts of the comparator and the column sink, and the comparator's picture generator |
+| `spice/` | the SPICE levels above them: comparator, column, and the tile of three channels |
+| `layout/` | the Magic scripts of the comparator, the column sink and the tile of three strips, and the pictures' generator |
 | `rtl/` | counter, sequencer, their top, and the d_cosim wrapper, in SystemVerilog |
 | `model/` | the numpy error and noise model of the column |
 | `flow/` | the logic's OpenROAD flow: config.mk, its constraints and one short run script |
 | `benches/` | ngspice benches, their post scripts, the measurement code, the floorplan bench that reads the drawn GDS, the model's block benches, and the logic's self-checking testbench and reset test (`benches/logic/`) |
-| `signoff/` | the sign-off configurations of the column, the drawn comparator and the drawn sink, the locked limits and the pending list |
+| `signoff/` | the sign-off configurations of the column, the drawn comparator, the drawn sink and the tile, the locked limits and the pending list |
 | `crossings/` | configurations of the crossing and full-scale runs, kept out of CI, and their table generator |
 | `tests/` | pytest cases of the measurement code, the model and the logic and flow readers, their hand-written inputs (`tests/cases/`), and planted faults (`tests/faults/`) |
 | `doc/` | datasheet and its plot generator, design review, design failures, crossings and full-scale record |
