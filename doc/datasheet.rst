@@ -108,7 +108,8 @@ edge that enters a step.
      - sel and az high. The comparator's two inputs store the column's reset level.
    * - arm
      - 10
-     - The ramp steps 64 codes down, so the comparator starts on the right side of its trip.
+     - az falls as the step starts, and the ramp steps 64 codes down one cycle later, once the
+       autozero switches are open, so the comparator starts on the right side of its trip.
    * - reset count
      - 64
      - The ramp rises 128 codes and the counter counts down until the reset trip.

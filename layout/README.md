@@ -211,12 +211,9 @@ bottom edge. Within 0.7 um of the side edges there is nothing but the three band
 
 ## Abutment
 
-`layout/column_source_tile.tcl` places three strips side by side at the 20 um pitch
-(`build/layout/column_source_tile.gds`, 60 um by 17.4 um), and the sink's configuration checks
-it with both DRC decks and LVS against `spice/column_source_tile.spice`, three sinks on shared
-vbias, vcasc and vss with a col each. Each band is labelled once, in the middle strip, so LVS
-matches only if the bands join across both edges. The tile passes both. With the strips drawn at
-a 20.4 um pitch instead, LVS fails with 14 nets in the layout against 9 in the schematic.
+The sink's abutment is checked in the tile of three strips (below), where three sinks share
+vbias, vcasc and vss. During the drawing, three sinks alone at a 20.4 um pitch failed LVS with
+14 nets in the layout against 9 in the schematic, as a band that does not reach the edge must.
 
 ## Results
 
@@ -256,3 +253,20 @@ design failures.
 
 `signoff run signoff/comparator.toml -j 2` still ended SIGNOFF PASS with the new bias
 generator, its start-up row reading 336.0, 372.6 and 294.0 ns.
+
+# Tile of three strips
+
+`layout/column_tile.tcl` reads both blocks' GDS, places three strips side by side at the 20 um
+pitch by translation, each the column sink on top of the comparator (the sink's bottom vss band
+lands on the comparator's top one, and col meets at x = 3.0 um), and joins fb to sum beside
+their pins in each strip. It flattens the result without the blocks' own labels and labels each
+shared line once, on the middle strip, with col0 to col2 and out0 to out2 per strip, so that LVS
+matches only if every band joins across both of the middle strip's edges. The tile is 60.0 um
+by 159.3 um.
+
+`signoff/column_tile.toml` takes it through both DRC decks and LVS against
+`spice/column_tile.spice` (three channels on shared ramp, az, pd, bias, supply and ground lines),
+and through one bench on its extraction (`benches/column_tile.sp`): the three strips in
+autozero, each column line on the same source through 10 kohm, must each sink 4 uA within 5%
+through the shared bias bands. Its planted fault (`tests/faults/tile_band_cut.patch`) cuts the
+vtail band where the first two strips meet, and LVS fails.
