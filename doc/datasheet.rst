@@ -131,14 +131,16 @@ A read takes 751 cycles (15.0 us). The transistor benches stop the signal count 
 Results
 -------
 
-Figures from the whole ``signoff run`` of ``signoff/column.toml`` and ``signoff/comparator.toml``
-that ``make test`` made in a clean clone of commit 293dbcb on 2026-12-23 (their spec/table.md,
-spec/values.csv and the benches' printouts). Both ended SIGNOFF PASS. The source column says
-where each figure comes from: the whole column on transistors with the comparator drawn and
-extracted (Magic, capacitance only) and the row driver, pixel, sink and bias generator on their
-schematics; the comparator alone, extracted; the numpy model with parameters from block benches
-on the same netlists; the RTL in Icarus; or the OpenROAD flow's own reports. signoff labels every
-row of this configuration "on the schematic", because only the comparator is drawn.
+Figures from the whole ``signoff run`` of each configuration in ``signoff/`` (column,
+comparator, column_source and column_tile) on commit 0ff9b3d, 2026-12-23 (their spec/table.md,
+spec/values.csv and the benches' printouts). All four ended SIGNOFF PASS with an empty pending
+list. The commits after it change documents and CI's package list only. The source column says
+where each figure comes from: the whole column on transistors and the logic through d_cosim,
+with the comparator and the column sink drawn and extracted (Magic, capacitance only) and the
+row driver, pixel and bias generator on their schematics; a drawn block alone, extracted; the
+numpy model with parameters from block benches on the same netlists; the GDS; the RTL in
+Icarus; or the OpenROAD flow's own reports. signoff labels the column's rows "on the
+schematic", because three of its five blocks are not drawn yet.
 
 .. list-table::
    :header-rows: 1
@@ -155,82 +157,82 @@ row of this configuration "on the schematic", because only the comparator is dra
      - 400
      -
      -
-     - column, comparator extracted
+     - column
    * - code400 (conversion.code)
      - 397 to 403 LSB
      - 400
      - 400
      - 399
-     - column, comparator extracted
+     - column
    * - column_offset (offset_mv, sigma of 30 samples)
      - at most 0.5 mV
-     - 0.0178
+     - 0.0303
      -
      -
-     - column, comparator extracted
+     - column
    * - column_offset_stretch
      - at most 0.29 mV
-     - 0.0178
+     - 0.0303
      -
      -
-     - column, comparator extracted
+     - column
    * - raw_comparator_offset (raw_offset_mv, sigma of 30 samples)
      - printed
-     - 1.20 mV
+     - 1.06 mV
      -
      -
-     - column, comparator extracted
+     - column
    * - noise (.noise estimate)
      - at most 0.6 LSB
-     - 0.352
-     - 0.294
-     - 0.444
-     - column, comparator extracted
+     - 0.349
+     - 0.291
+     - 0.440
+     - column
    * - wake
      - at most 5 us
      - 2.02
      - 2.02
      - 2.02
-     - column, comparator extracted
+     - column
    * - powerdown_current
      - at most 200 nA, ff_hot
      -
      -
-     - 22.2
-     - column, comparator extracted
+     - 20.98
+     - column
    * - active_power
      - at most 70 uW, tt
-     - 44.2
+     - 46.05
      -
      -
-     - column, comparator extracted
+     - column
    * - autozero_stability (phase margin)
      - at least 60 deg
+     - 96.0
      - 96.1
-     - 96.3
-     - 97.0
-     - column, comparator extracted
+     - 96.9
+     - column
    * - second_stage_startup
      - at most 1000 ns
-     - 335
-     - 372
-     - 293
-     - column and comparator alone, extracted
+     - 336
+     - 381
+     - 291
+     - column; comparator alone
    * - inl (model.inl_lsb)
      - at most 2 LSB
-     - 0.059
-     - 0.052
-     - 0.317
+     - 0.068
+     - 0.056
+     - 0.304
      - model
    * - model_agreement (agreement.error_lsb)
      - at most 1 LSB
      - 0
      - 0
-     - 0
-     - model against the column, comparator extracted
+     - 1
+     - model against the column
    * - logic_bench (logic.failures)
      - 0
-     - 0 of 21470
+     - 0 of 23235
      -
      -
      - RTL in Icarus
@@ -248,13 +250,13 @@ row of this configuration "on the schematic", because only the comparator is dra
      - OpenROAD flow reports
    * - flow_slack_slow
      - at least 0 ns
-     - 0.394
+     - 0.390
      -
      -
      - OpenROAD flow, slow corner
    * - flow_slack_fast
      - at least 0 ns
-     - 0.148
+     - 0.146
      -
      -
      - OpenROAD flow, fast corner
@@ -263,19 +265,79 @@ row of this configuration "on the schematic", because only the comparator is dra
      - 400
      -
      -
-     - column, comparator extracted
+     - column
    * - small_step, own row (100 mV step, code less step)
      - -3 to 3 LSB, ff_hot
      -
      -
-     - -1.02
-     - column, comparator extracted
+     - -1.03
+     - column
+   * - column_change, own printed row (sigma of 30 samples)
+     - printed
+     - 0.0295 mV
+     -
+     -
+     - column
+   * - adc_offset, own printed row (sigma of 30 samples)
+     - printed
+     - 0.0021 mV
+     -
+     -
+     - column
+   * - release_step, own row (sum against hold at the release of autozero)
+     - at most 2 mV
+     - 0.285
+     - 0.012
+     - 0.456
+     - comparator in its bench
+   * - ramp_hold, own row (hold's move for a 400 mV ramp)
+     - at most 0.1 mV
+     - 0.033
+     - 0.027
+     - 0.040
+     - comparator in its bench
+   * - comparator_width and column_source_width, own rows
+     - at most 20 um
+     - 20.0, 20.0
+     -
+     -
+     - floorplan (GDS)
+   * - pair_centroid and capacitor_centroid, own rows
+     - at most 0.05 um
+     - 0, 0
+     -
+     -
+     - floorplan (GDS)
+   * - unequal_units, own row
+     - 0
+     - 0
+     -
+     -
+     - floorplan (GDS)
+   * - sink_current_low and sink_current_high, own rows (column_source)
+     - 3.8 to 4.2 uA
+     - 4.007 to 4.147
+     - 3.986 to 4.131
+     - 4.040 to 4.172
+     - sink alone
+   * - tile_sink_low and tile_sink_high, own rows (column_tile)
+     - 3.8 to 4.2 uA
+     - 4.019
+     - 3.997
+     - 4.052
+     - tile of three strips
 
-The drawn comparator passes both DRC decks and LVS, and its own row (second_stage_startup on
-the comparator alone) is met. Every planted fault was caught in the same run: the bias
-generator's swapped power-down cut (powerdown_current), Cpix drawn as a varactor (inl), the deep
-n-well left out (LVS), the counter's LSB from the half-rate bit (logic_bench), and the model's
-three (ratio halved, count order swapped, parameter file missing, each by tests/test_model.py).
+The drawn comparator and column sink each pass both DRC decks, LVS and the LEF check, and the
+tile of three strips passes both DRC decks and LVS. Every planted fault was caught in the same
+runs: the bias generator's swapped power-down cut (powerdown_current), Cpix drawn as a varactor
+(inl), the counter's LSB from the half-rate bit (logic_bench), the model's three (ratio halved,
+count order swapped, parameter file missing, each by tests/test_model.py), the deep n-well left
+out of the comparator, a cascode gate of the sink left off its bias band, and the vtail band cut
+between two strips of the tile (each by LVS).
+
+model_agreement compares whole codes, and at ff_hot the model's analog code (399.48) and the
+transistors' ramp rise between the trips (399.21 mV) lie on either side of a code boundary,
+so it reads 1 LSB where the first drawing read 0.
 
 Area
 ----
@@ -316,12 +378,12 @@ read from the GDS by the floorplan bench, areas from LVS.
    * - logic, standard cells
      -
      -
-     - 3887 (515 cells)
-     - flow.area_um2 of the run, sky130hd, including 136 tap cells
+     - 3659 (490 cells)
+     - flow.area_um2 of the run, sky130hd
    * - logic, die of the flow
      -
      -
-     - 12117
+     - 11368
      - flow.die_area_um2 of the run, at 30% core utilisation
 
 The pixel, the bias generator and the row driver are not drawn yet, and the counter has not
@@ -344,25 +406,25 @@ from the conversion bench's supply currents (``make datasheet`` prints it with
      - total (uW)
    * - tt
      - 12.5
-     - 31.7
-     - 44.2
+     - 33.5
+     - 46.1
    * - ss_cold
      - 11.1
-     - 26.5
-     - 37.6
+     - 29.5
+     - 40.6
    * - ff_hot
-     - 14.0
-     - 38.3
-     - 52.4
+     - 14.2
+     - 38.0
+     - 52.2
 
 By design at autozero, vdd carries the first stage's 3 uA tail and its 1 uA replica, the second
 stage's 1.5 uA and its 1.5 uA replica, and the 1 uA reference into ibias. vdd5 carries the 4 uA
-column sink through the pixel, and the bias generator's 1 uA copy of the reference and its 1 uA
-sink branch. The second stage's current falls while its input swings during the counts, so the
+column sink through the pixel, and the bias generator's 1 uA copy of the reference, its 1 uA
+sink branch and the 1 uA that feeds the sink's replica. The second stage's current falls while its input swings during the counts, so the
 mean on vdd is below the sum at autozero. On vdd5 the mean is about 0.8 uA above the sum of the design
 currents, which we have not broken down by branch.
 
-In power-down the column draws 22.2 nA at ff_hot (18.2 nA from vdd, 4.0 nA from vdd5), from the
+In power-down the column draws 21.0 nA at ff_hot (18.6 nA from vdd, 2.4 nA from vdd5), from the
 powerdown bench.
 
 Noise
@@ -382,9 +444,9 @@ estimate and not a transient noise run.
      - ss_cold
      - ff_hot
    * - pixel, sink, bias and comparator
-     - 0.228
-     - 0.193
-     - 0.298
+     - 0.224
+     - 0.189
+     - 0.293
    * - photodiode kT/C left by CDS
      - 0.268
      - 0.221
@@ -398,12 +460,12 @@ estimate and not a transient noise run.
      - 0.017
      - 0.025
    * - total, root sum of squares
-     - 0.352
-     - 0.294
-     - 0.444
+     - 0.349
+     - 0.291
+     - 0.440
 
-The largest single device at tt is the pixel's source follower (0.146 LSB), then the bias
-generator's copy device and the first stage's input pair.
+The largest single device at tt is the pixel's source follower (0.146 LSB), then each of the
+four halves of the first stage's input pair (0.063 LSB).
 
 .. image:: datasheet_noise.png
 
@@ -435,12 +497,17 @@ Beside it the bench prints two parts:
 
 The coupling ratio is the charge ratio of Cpix to Cramp as the column line sees it. During the
 wake, while sum and hold float with the comparator biased, a 50 MHz current drives first the
-ramp and then the column line, and sum less hold is solved for its share of each. On the
-nominal sample this gives 0.99996, within 1e-4 of the ratio of trip-point shift to column step
-between a dark read and a 94 mV read.
+ramp and then the column line, and sum less hold is solved for its share of each. While the
+bench was designed, on the first drawing of the comparator, the nominal sample gave 0.99996,
+within 1e-4 of the ratio of trip-point shift to column step between a dark read and a 94 mV
+read. In the run above the 30 samples' ratios lay between 0.99741 and 1.00079 (sigma 0.00095).
+
+Over the same 30 samples the offset after dual CDS averaged 18.20 mV with a sigma of 0.0303 mV.
+Almost all of it is the pixel's own step between the trips (mean 18.19 mV, sigma 0.0295 mV);
+the channel's own part is 0.0123 mV on average with a sigma of 0.0021 mV.
 
 The balance point is where sum less hold rises back through the difference that autozero left
-on them, so the comparator's delay (about 24.5 mV of ramp at tt) is not in raw_offset_mv. The
+on them, so the comparator's delay (about 27 mV of ramp at tt) is not in raw_offset_mv. The
 first stage's own offset, which autozero stores on sum and hold, is not in it either.
 
 Dark signal, lag and full scale
@@ -456,8 +523,10 @@ Dark signal, lag and full scale
 - Full scale: ``make fullscale`` converts a 0.9 V step with the whole 1152-code signal count on
   the extracted comparator. It read 900, 900 and 898 at tt, ss_cold and ff_hot, recorded in
   ``doc/crossings.rst`` (run of 2026-12-22 on commit 0ec89be; later commits changed the counter's trip
-  latch and redrew the schematics with the same netlists, and the run was not repeated).
-- Column drift between the trips adds 0.24 mV at tt and 0.36 mV at ff_hot to a 400 mV code
+  latch, redrew the schematics with the same netlists, redrew the comparator in a strip of the
+  pitch, drew the sink, changed the bias generator's sink feed and delayed the arm step by a
+  cycle, and the run was not repeated).
+- Column drift between the trips adds 0.24 mV at tt and 0.37 mV at ff_hot to a 400 mV code
   (conversion.droop_mv).
 
 Logic
@@ -465,7 +534,7 @@ Logic
 
 The self-checking testbench (``benches/logic/column_logic_tb.sv``) runs the RTL in Icarus
 against a reference model of the counter and the sequencer written in the testbench. In the run
-above it made 21470 checks with no failure: every reset trip from 0 to 128 edges against signal
+above it made 23235 checks with no failure: every reset trip from 0 to 128 edges against signal
 trips of 0, 1, 2, 3, 511, 512, 1023, 1024, 1088 and none, the comparator's edge moved across
 both clock edges in 1 ns steps, a comparator that chatters at its trip, RST, UD, HLD and
 Counter_en alone and together, 300 seeded random rows and 200 seeded random counts, and the
@@ -495,29 +564,29 @@ netlists as the column benches.
      - ss_cold
      - ff_hot
    * - INL, largest magnitude, endpoint line through codes 102 and 921 (LSB)
-     - 0.059
-     - 0.052
-     - 0.317
+     - 0.068
+     - 0.056
+     - 0.304
    * - DNL, largest magnitude (LSB)
      - 0.0003
      - 0.0003
      - 0.0018
    * - gain (codes per mV)
-     - 1.0004
-     - 1.0002
-     - 0.9982
+     - 0.9998
+     - 0.9997
+     - 0.9978
    * - Cpix/Cramp, equal at 10, 50 and 90% of the range
-     - 0.99994
-     - 0.99994
-     - 0.99901
+     - 0.99937
+     - 0.99944
+     - 0.99861
    * - charge injection at the end of autozero (mV at the ramp)
-     - 5.5
-     - -8.0
-     - 11.7
+     - -3.2
+     - -4.3
+     - -1.2
    * - comparator delay, reset and signal counts (ns)
-     - 245.1, 245.0
-     - 274.4, 274.4
-     - 171.8, 168.1
+     - 272.0, 272.1
+     - 310.0, 310.1
+     - 179.6, 175.5
    * - pixel transfer: source follower gain
      - 0.887
      - 0.886
@@ -527,20 +596,20 @@ netlists as the column benches.
      - 0.0043
      - -0.0021
    * - pixel range below reset (mV)
-     - 3341
-     - 2805
-     - 3893
+     - 3349
+     - 2797
+     - 3910
    * - code of the 400 mV step: model, transistors
      - 400, 400
      - 400, 400
-     - 399, 399
+     - 400, 399
 
 The MIM capacitors have no voltage coefficient in ngspice, so the three ratios are equal and the
 INL comes from the column's drift, which grows with the signal window, and from the delay's
 change with the overdrive history. Both are largest at ff_hot. The injection and the delays
 shift both trips alike, so digital CDS removes them. With Cpix drawn as the kit's varactor (the
 planted fault) the model reads 13.0 LSB of INL at tt and 13.2 at ss_cold in the same run, but
-only 1.9 at ff_hot, where the kit's varactor varies little over the column's range at 125 C.
+only 1.8 at ff_hot, where the kit's varactor varies little over the column's range at 125 C.
 
 .. image:: datasheet_transfer.png
 

@@ -40,45 +40,57 @@ through DRC and LVS as its own cell.
 
 ## Results
 
-Figures from the whole `signoff run` of `signoff/column.toml` and `signoff/comparator.toml` that
-`make test` made in a clean clone of commit 293dbcb on 2026-12-23 (their spec/table.md and
-spec/values.csv). Both ended SIGNOFF PASS, and `signoff/pending` is empty. The comparator is
-simulated from its drawn and extracted layout (Magic, capacitance only); the row driver, pixel,
-column sink and bias generator from their schematics, which is why signoff labels each row "on
-the schematic". The datasheet, `doc/datasheet.rst`, gives the breakdowns.
+Figures from the whole `signoff run` of each configuration in `signoff/` (column, comparator,
+column_source and column_tile) on commit 0ff9b3d, 2026-12-23 (their spec/table.md and
+spec/values.csv). All four ended SIGNOFF PASS, and `signoff/pending` is empty. The commits after
+it change documents and CI's package list only. The comparator and the column sink are simulated
+from their drawn and extracted layouts (Magic, capacitance only); the row driver, pixel and bias
+generator from their schematics, which is why signoff labels the column's rows "on the
+schematic". The datasheet, `doc/datasheet.rst`, gives the breakdowns.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
 | code400_typical (conversion.code) | 397 to 403 LSB, tt | 400 | | | column |
 | code400 (conversion.code) | 397 to 403 LSB | 400 | 400 | 399 | column |
-| small_step, own row (100 mV step, code less step) | -3 to 3 LSB, ff_hot | | | -1.02 | column |
+| small_step, own row (100 mV step, code less step) | -3 to 3 LSB, ff_hot | | | -1.03 | column |
 | exposure_kept, own row (conversion.code) | 397 to 403 LSB, tt | 400 | | | column |
-| active_power (conversion.power_uw) | at most 70 uW, tt | 44.2 | | | column |
-| column_offset (trip difference at zero light over the coupling ratio, sigma of 30 samples) | at most 0.5 mV | 0.0178 | | | column |
-| column_offset_stretch | at most 0.29 mV | 0.0178 | | | column |
-| raw_comparator_offset (ramp at the reset count's balance point, sigma of 30 samples) | printed | 1.20 | | | column |
-| noise (.noise estimate) | at most 0.6 LSB | 0.352 | 0.294 | 0.444 | column |
+| active_power (conversion.power_uw) | at most 70 uW, tt | 46.1 | | | column |
+| column_offset (trip difference at zero light over the coupling ratio, sigma of 30 samples) | at most 0.5 mV | 0.0303 | | | column |
+| column_offset_stretch | at most 0.29 mV | 0.0303 | | | column |
+| column_change and adc_offset, own printed rows (sigma of 30 samples) | printed | 0.0295, 0.0021 | | | column |
+| raw_comparator_offset (ramp at the reset count's balance point, sigma of 30 samples) | printed | 1.06 | | | column |
+| noise (.noise estimate) | at most 0.6 LSB | 0.349 | 0.291 | 0.440 | column |
 | wake | at most 5 us | 2.02 | 2.02 | 2.02 | column |
-| powerdown_current | at most 200 nA, ff_hot | | | 22.2 | column |
-| autozero_stability | at least 60 deg | 96.1 | 96.3 | 97.0 | column |
-| second_stage_startup (in the column and alone) | at most 1000 ns | 335 | 372 | 293 | column, comparator |
-| inl (model.inl_lsb, endpoint, 10 to 90% of codes) | at most 2 LSB | 0.059 | 0.052 | 0.317 | model |
-| model_agreement (agreement.error_lsb) | at most 1 LSB | 0 | 0 | 0 | model against column |
-| logic_bench (failed checks of 21470) | 0 | 0 | | | RTL |
+| powerdown_current | at most 200 nA, ff_hot | | | 21.0 | column |
+| autozero_stability | at least 60 deg | 96.0 | 96.1 | 96.9 | column |
+| second_stage_startup (in the column and alone) | at most 1000 ns | 336 | 381 | 291 | column, comparator |
+| release_step, own row (sum against hold at the release of autozero) | at most 2 mV | 0.285 | 0.012 | 0.456 | comparator |
+| ramp_hold, own row (hold's move for a 400 mV ramp) | at most 0.1 mV | 0.033 | 0.027 | 0.040 | comparator |
+| inl (model.inl_lsb, endpoint, 10 to 90% of codes) | at most 2 LSB | 0.068 | 0.056 | 0.304 | model |
+| model_agreement (agreement.error_lsb) | at most 1 LSB | 0 | 0 | 1 | model against column |
+| comparator and column_source widths, own rows | at most 20 um | 20.0, 20.0 | | | GDS |
+| pair and capacitor centroid offsets, own rows | at most 0.05 um | 0, 0 | | | GDS |
+| unequal_units, own row | 0 | 0 | | | GDS |
+| sink current, own rows (column_source) | 3.8 to 4.2 uA | 4.007 to 4.147 | 3.986 to 4.131 | 4.040 to 4.172 | sink |
+| sink current of each strip, own rows (column_tile) | 3.8 to 4.2 uA | 4.019 | 3.997 | 4.052 | tile |
+| logic_bench (failed checks of 23235) | 0 | 0 | | | RTL |
 | logic_reset (unknown output bits) | 0 | 0 | | | RTL |
 | flow_violations | 0 | 0 | | | flow |
-| flow_slack_slow (5% derate) | at least 0 ns | 0.394 | | | flow |
-| flow_slack_fast (5% derate) | at least 0 ns | 0.148 | | | flow |
+| flow_slack_slow (5% derate) | at least 0 ns | 0.390 | | | flow |
+| flow_slack_fast (5% derate) | at least 0 ns | 0.146 | | | flow |
 
-"column" is the whole column on transistors with the extracted comparator and the logic through
-d_cosim; "comparator" the extracted comparator alone; "model" the numpy model with parameters
-from its block benches at the same corner; "RTL" the logic in Icarus; "flow" the stock OpenROAD
-flow's own reports. The drawn comparator passes both DRC decks and LVS, and every planted fault
-is caught: the bias generator's swapped power-down cut, Cpix drawn as a varactor, the deep
-n-well left out, the counter's LSB from the half-rate bit, and the model's halved ratio, swapped
-count order and missing parameter file. The comparator is drawn in a strip of the channel's pitch,
-20.0 um by 141.9 um (2838 um2), and the logic is 3887 um2 of sky130hd cells. The crossing corners and a 0.9 V full-scale step, run outside
-CI, are recorded in `doc/crossings.rst`.
+"column" is the whole column on transistors with the extracted comparator and sink and the
+logic through d_cosim; "comparator" and "sink" a drawn block alone, extracted; "tile" three
+abutted strips, extracted; "model" the numpy model with parameters from its block benches at the
+same corner; "GDS" the floorplan bench's reading of the drawn blocks; "RTL" the logic in Icarus;
+"flow" the stock OpenROAD flow's own reports. The drawn blocks pass both DRC decks, LVS and the
+LEF check, the tile both DRC decks and LVS, and every planted fault is caught: the bias
+generator's swapped power-down cut, Cpix drawn as a varactor, the deep n-well left out, a sink
+cascode's gate left off its band, a bus band cut between two strips, the counter's LSB from the
+half-rate bit, and the model's halved ratio, swapped count order and missing parameter file.
+The comparator's strip is 20.0 um by 141.9 um (2838 um2), the sink's 20.0 um by 17.4 um
+(348 um2), and the logic is 3659 um2 of sky130hd cells. The crossing corners and a 0.9 V
+full-scale step, run outside CI on earlier commits, are recorded in `doc/crossings.rst`.
 
 ![Drawn comparator](doc/comparator.png)
 
