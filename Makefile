@@ -43,7 +43,7 @@ LAYOUTS := comparator column_source column_tile
 
 layout: $(LAYOUTS:%=build/layout/%.gds) build/layout/comparator.lef build/layout/column_source.lef
 
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/common/wires.tcl
 	@mkdir -p build/layout
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1 \

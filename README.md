@@ -124,7 +124,7 @@ last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that all that failed
 |---|---|
 | `xschem/` | analog leaf cells: row_driver, pixel, column_source, first_stage, second_stage, bias_generator |
 | `spice/` | the SPICE levels above them: comparator, column, and the tile of three channels |
-| `layout/` | the Magic scripts of the comparator, the column sink and the tile of three strips, and the pictures' generator |
+| `layout/` | the Magic scripts of the comparator, the column sink and the tile of three strips, the wire and via procedures that both blocks source (`layout/common/`), and the pictures' generator |
 | `rtl/` | counter, sequencer, their top, and the d_cosim wrapper, in SystemVerilog |
 | `model/` | the numpy error and noise model of the column |
 | `flow/` | the logic's OpenROAD flow: config.mk, its constraints and one short run script |
