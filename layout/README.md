@@ -161,8 +161,13 @@ The ramp's rise between the two trips is read from the conversion bench's wavefo
 trim and the wider stub the strip read codes of 401 at tt and ss_cold and noise of 0.356, 0.297
 and 0.450 LSB. The floorplan bench reads widths of 20 um, centroid offsets of 0 and no unequal unit.
 
-The whole `signoff run signoff/column.toml`, the offset and wake benches and the crossings were
-not run on this drawing.
+These runs were made with the ramp armed on the same clock edge as the end of autozero. The
+sequencer now opens the autozero switches a cycle before the arm step (see the design
+failures), and the whole `signoff run signoff/column.toml` on commit 0ff9b3d then read ramp
+rises of 400.02, 399.98 and 399.21 mV, codes of 400, 400 and 399, reset trips 883, 906 and
+810 ns after the count's start, 40.6 uW at ss_cold and 20.98 nA in power-down. The other figures
+of this table read the same to the digits given (the datasheet's results). The crossings were not run
+on this drawing.
 
 # Column sink layout
 
