@@ -111,15 +111,14 @@ and cuts the branch in power-down} 640 -175 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 500 -300 0 0 {name=M11 L=4 W=2 body=vdd5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 N 520 -400 520 -330 {}
-N 520 -270 520 -240 {}
 C {devices/lab_pin.sym} 520 -210 0 1 {name=l21 lab=vp5c}
 N 480 -300 460 -300 {}
-N 460 -300 460 -240 {}
-N 460 -240 520 -240 {}
-N 520 -240 620 -240 {}
-N 620 -240 620 -300 {}
+N 460 -300 460 -270 {}
+N 460 -270 520 -270 {}
+N 520 -270 620 -270 {}
+N 620 -270 620 -300 {}
 N 620 -300 680 -300 {}
-C {devices/lab_wire.sym} 620 -240 0 0 {name=l9 lab=vp5}
+C {devices/lab_wire.sym} 620 -270 0 0 {name=l9 lab=vp5}
 C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 700 -300 0 0 {name=M12 L=4 W=2 body=vdd5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 N 720 -400 720 -330 {}
@@ -185,17 +184,18 @@ C {devices/lab_pin.sym} 320 470 0 1 {name=l19 lab=vcasc}
 N 320 550 320 580 {}
 N 320 580 400 580 {}
 C {devices/lab_pin.sym} 400 580 0 1 {name=l20 lab=vss}
-C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 1400 -300 0 0 {name=M21 L=1 W=2 body=vdd5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 500 -240 0 0 {name=M21 L=1 W=2 body=vdd5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1420 -330 0 1 {name=l23 lab=vp5}
-C {devices/lab_pin.sym} 1380 -300 0 0 {name=l24 lab=vp5c}
-C {devices/lab_pin.sym} 1420 -270 0 1 {name=l25 lab=vp5c}
-C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 1600 -300 0 0 {name=M23 L=1 W=2 body=vdd5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 700 -240 0 0 {name=M23 L=1 W=2 body=vdd5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1620 -330 0 1 {name=l26 lab=vp5o}
-C {devices/lab_pin.sym} 1580 -300 0 0 {name=l27 lab=vp5c}
-C {devices/lab_pin.sym} 1620 -270 0 1 {name=l28 lab=vcasc}
 T {cascode diode on M11 and the cascode of M12,
 so M12 works at M11's Vds: 5% of 1 uA
 at 3.8 V otherwise. W 2 L 1 keeps the gate
-charge small for power-down} 1340 -440 0 0 0.2 0.2 {}
+charge small for power-down} 760 -300 0 0 0.2 0.2 {}
+N 480 -240 470 -240 {}
+N 470 -240 470 -210 {}
+N 470 -210 520 -210 {}
+N 680 -240 640 -240 {}
+N 640 -240 640 -210 {}
+N 640 -210 520 -210 {}
+N 720 -210 720 -200 {}
