@@ -24,8 +24,9 @@ sink run from vdd5 (4.5 to 5.5 V) on g5v0d10v5 devices, the comparator and logic
 
 The column line and the ramp couple through two matched 100 fF MIM capacitors onto the summing
 node, and a 200 fF MIM capacitor holds the other input at its autozero level, so the comparator
-always trips at that one operating point whatever the signal. Every capacitor of the comparator
-is built of equal 50 fF units, and Cpix, Cramp and Chold share one centroid. The autozero switches are
+always trips at that one operating point whatever the signal. Cpix, Cramp and Chold, the
+band-limiting capacitor and the held capacitor are built of equal 50 fF units (the band limit
+with one small trim unit), and Cpix, Cramp and Chold share one centroid. The autozero switches are
 T-switches whose middle nodes sit at replicas of the levels they guard, so nothing leaks onto sum,
 hold or the second stage's held gate between the two trips, even at 125 C.
 
