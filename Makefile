@@ -10,7 +10,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 
 .PHONY: all netlists logic layout layout-png convert test pytest clean crossings fullscale flow datasheet
 
-# Every view that the benches read, the drawn comparator too.
+# Every view that the benches read, the drawn blocks, their LEF and the tile too.
 all: netlists logic layout
 
 # LEAF NETLISTS

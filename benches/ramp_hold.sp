@@ -1,22 +1,8 @@
 Move of hold while the ramp rises 400 mV with autozero open, against a run with a flat ramp
 .include spice/comparator.spice
 
-* SUPPLIES, REFERENCE AND BIAS GENERATOR, as in the other comparator benches
-vvdd vdd 0 {vdd}
-vvdd5 vdd5 0 {vdd5}
-vvss vss 0 0
-vvssa vssa 0 0
-iref ref_gate 0 1u
-xref_in ref_gate ref_gate vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=2 nf=1
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
-xref_out ibias ref_gate vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=2 nf=1
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
-cw_ibias ibias 0 50f
-xbias ibias pd vbias vcasc vtail vtailc vdd vdd5 vss bias_generator
-cw_vbias vbias vss 30f
-cw_vcasc vcasc vss 30f
-cw_vtail vtail vss 30f
-cw_vtailc vtailc vss 30f
+* SUPPLIES, REFERENCE AND BIAS GENERATOR
+.include benches/comparator_bias.spice
 
 * CONTROLS
 vaz az_source 0 pwl(0 {vdd} 2u {vdd} 2.001u 0)
