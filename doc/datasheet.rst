@@ -136,8 +136,8 @@ comparator, column_source and column_tile) on commit 0ff9b3d, 2026-12-23 (their 
 spec/values.csv and the benches' printouts). All four ended SIGNOFF PASS with an empty pending
 list. The commits after it change documents, CI's package list, how the layout scripts share
 their wire procedures (the GDS is unchanged shape for shape) and how the bias generator's
-schematic is drawn (its netlist is unchanged device for device), and ``.ci/run`` in a clean
-clone of commit f3e39e6 gave the same figures in every configuration. The source column says
+schematic is drawn (its netlist is unchanged device for device) and two benches' shared
+surroundings, and ``.ci/run`` in a clean clone of commit 49c12eb gave the same figures in every configuration. The source column says
 where each figure comes from: the whole column on transistors and the logic through d_cosim,
 with the comparator and the column sink drawn and extracted (Magic, capacitance only) and the
 row driver, pixel and bias generator on their schematics; a drawn block alone, extracted; the

@@ -46,8 +46,8 @@ column_source and column_tile) on commit 0ff9b3d, 2026-12-23 (their spec/table.m
 spec/values.csv). All four ended SIGNOFF PASS, and `signoff/pending` is empty. The commits after
 it change documents, CI's package list, how the layout scripts share their wire procedures
 (the GDS is unchanged shape for shape) and how the bias generator's schematic is drawn (its
-netlist is unchanged device for device), and `.ci/run` in a clean clone of commit f3e39e6
-(12 min 5 s on 8 cores) gave the same figures in every configuration. The comparator and the column sink are simulated
+netlist is unchanged device for device) and two benches' shared surroundings, and `.ci/run` in a
+clean clone of commit 49c12eb (12 min 40 s on 8 cores) gave the same figures in every configuration. The comparator and the column sink are simulated
 from their drawn and extracted layouts (Magic, capacitance only); the row driver, pixel and bias
 generator from their schematics, which is why signoff labels the column's rows "on the
 schematic". The datasheet, `doc/datasheet.rst`, gives the breakdowns.
