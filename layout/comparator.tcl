@@ -772,6 +772,19 @@ m4h 103.8 17.35 18.9
 m4 18.65 $vss6 103.8
 via3 18.65 $vss6
 
+# SIDE EDGE SHIELDS
+# fb and hold run their met3 trunks 1.7 um from the west and east edges, so a strip's fb
+# faced its west neighbour's hold across the edge. A vssa track in met3 lines each edge beside
+# them, fed from the p-well's vssa track, mirrored about the strip's axis.
+set edge_shield_bottom 36.0
+set edge_shield_top 68.0
+foreach {x x_tap} {0.4 $pwell_x1 19.6 $pwell_x2} {
+    set x_tap [expr $x_tap]
+    m3 $x $edge_shield_bottom $edge_shield_top
+    m2 $ta(vssa) $x $x_tap
+    via2 $x $ta(vssa)
+}
+
 # PORT LABELS INSIDE THE STRIP
 # fb sits beside sum, so that the column level joins them with a short strap.
 pin_rect sum metal4 3.0 65.3 3.6 65.9
