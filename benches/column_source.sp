@@ -2,7 +2,7 @@ Column sink alone: its current over the column line's range, fed by the bias gen
 .include benches/comparator_supplies.spice
 
 * SINK UNDER TEST
-xsink col vbias vcasc vss column_source
+xsink col vbias vcasc vssa vss column_source
 
 * COLUMN RANGE
 * The dark level is 3.66 V at tt, 3.07 V at ss_cold and 4.27 V at ff_hot (the noise bench's

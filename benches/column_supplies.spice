@@ -21,7 +21,7 @@ cw_ibias ibias 0 50f
 * 30 fF of a 12 um square n-well photodiode at its reset level. The 73 fC of a 1 V column step
 * at ss_cold take it from its 3.2 V reset level to 1.1 V, so the transfer device's junction
 * stays reverse biased.
-xphotodiode photodiode vss sky130_fd_pr__cap_mim_m3_1 W=3.7 L=3.7 MF=1
+xphotodiode photodiode vssa sky130_fd_pr__cap_mim_m3_1 W=3.7 L=3.7 MF=1
 iphoto photodiode 0 pwl(0 0 {t_light} 0 {t_light + 1n} {charge_fc*1e-15/200n}
 + {t_light + 200n} {charge_fc*1e-15/200n} {t_light + 201n} 0)
 

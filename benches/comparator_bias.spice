@@ -12,8 +12,8 @@ xref_out ibias ref_gate vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=2 nf=1
 cw_ibias ibias 0 50f
 
 * BIAS GENERATOR, LOADED AS IN THE COLUMN
-xbias ibias pd vbias vcasc vtail vtailc vdd vdd5 vss bias_generator
-cw_vbias vbias vss 30f
-cw_vcasc vcasc vss 30f
-cw_vtail vtail vss 30f
-cw_vtailc vtailc vss 30f
+xbias ibias pd vbias vcasc vtail vtailc vdd vdd5 vss vssa bias_generator
+cw_vbias vbias vssa 30f
+cw_vcasc vcasc vssa 30f
+cw_vtail vtail vssa 30f
+cw_vtailc vtailc vssa 30f

@@ -95,11 +95,11 @@ def comparator_deck(corner, name, high_v, low_v):
 {includes(corner)}
 {REFERENCE}
 * BIAS GENERATOR, LOADED AS IN THE COLUMN
-xbias ibias pd vbias vcasc vtail vtailc vdd vdd5 vss bias_generator
-cw_vbias vbias vss 30f
-cw_vcasc vcasc vss 30f
-cw_vtail vtail vss 30f
-cw_vtailc vtailc vss 30f
+xbias ibias pd vbias vcasc vtail vtailc vdd vdd5 vss vssa bias_generator
+cw_vbias vbias vssa 30f
+cw_vcasc vcasc vssa 30f
+cw_vtail vtail vssa 30f
+cw_vtailc vtailc vssa 30f
 
 * CONTROLS
 vaz az_source 0 {pwl(autozero)}
@@ -143,10 +143,10 @@ def pixel_sweep_deck(corner):
 {REFERENCE}
 * PIXEL SIDE OF THE COLUMN
 xrow rst tx sel reset_gate transfer_gate select_gate vdd vdd5 vss row_driver
-xpixel reset_gate transfer_gate select_gate photodiode col vdd5 vss pixel
-xsink col vbias vcasc vss column_source
-xbias ibias pd vbias vcasc vtail vtailc vdd vdd5 vss bias_generator
-xphotodiode photodiode vss sky130_fd_pr__cap_mim_m3_1 W=3.7 L=3.7 MF=1
+xpixel reset_gate transfer_gate select_gate photodiode col vdd5 vssa pixel
+xsink col vbias vcasc vssa vss column_source
+xbias ibias pd vbias vcasc vtail vtailc vdd vdd5 vss vssa bias_generator
+xphotodiode photodiode vssa sky130_fd_pr__cap_mim_m3_1 W=3.7 L=3.7 MF=1
 ccolumn_line col 0 1.5p
 
 * CONTROLS: SELECTED, RESET AND TRANSFER OFF

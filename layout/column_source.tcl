@@ -94,12 +94,12 @@ set vbias_y [expr {($band(vbias_bottom)+$band(vbias_top))/2}]
 set vcasc_y [expr {($band(vcasc_bottom)+$band(vcasc_top))/2}]
 set tap_low 1.65
 set tap_high 16.6
-array set track {col_low 2.4 mid_low 2.9 mid_high 15.0 col_high 15.5 vss_high 16.0}
+array set track {vssa_low 1.75 col_low 2.4 mid_low 2.9 mid_high 15.0 col_high 15.5 vssa_high 16.0}
 set row_low 3.4
 set row_high 10.4
 set col_x 3.0
 set mid_x 17.0
-set vss_x 10.0
+set vssa_x 10.0
 
 # UNITS
 # Cascodes (W 4 L 2) and sources (W 2 L 4) alternate in both rows, C S S C over S C C S, so
@@ -131,31 +131,29 @@ foreach name {m1 m3} { sd_track $name d $track(col_high) }
 m2 $track(col_high) $col_x [strip m3 d]
 foreach {name term} {m1 s m2 d m4 d m3 s} { sd_track $name $term $track(mid_high) }
 m2 $track(mid_high) [strip m1 s] [strip m3 s]
-foreach name {m2 m4} { sd_track $name s $track(vss_high) }
-m2 $track(vss_high) [strip m2 s] [strip m4 s]
+foreach name {m2 m4} { sd_track $name s $track(vssa_high) }
+m2 $track(vssa_high) [strip m2 s] [strip m4 s]
 
-# VSS: BAND, TAPS AND THE LOWER ROW'S SOURCES
+# VSS AND VSSA
+# The sources return on vssa, the comparator input's quiet ground, through a track above the
+# bottom band and a met3 riser that meets the comparator's vssa stub at the bottom edge. The
+# taps hold the substrate, the devices' bodies, on the vss band.
 rect m2 0 $band(vss_bottom) $width $band(vss_top)
 set vss_y [expr {($band(vss_bottom)+$band(vss_top))/2}]
+m2 $track(vssa_low) 0.2 19.8
 tapstrip 1.3 18.7 $tap_low
 tapstrip 1.3 18.7 $tap_high
 foreach name {m6 m8} {
     set xs [strip $name s]
-    m1 $xs [expr {$vss_y-0.2}] [expr {$row_low+0.1}]
-    via1 $xs $vss_y
-    mcon $xs $tap_low
+    m1 $xs [expr {$track(vssa_low)-0.2}] [expr {$row_low+0.1}]
+    via1 $xs $track(vssa_low)
 }
 foreach x {6.0 10.0 14.0} {
     m1 $x [expr {$vss_y-0.2}] [expr {$tap_low+0.15}]
     via1 $x $vss_y
     mcon $x $tap_low
 }
-foreach x {6.0 14.0} {
-    m1 $x [expr {$track(vss_high)-0.2}] [expr {$tap_high+0.15}]
-    via1 $x $track(vss_high)
-    mcon $x $tap_high
-}
-m2 $track(vss_high) 6.0 14.0
+m2 $track(vssa_high) 6.0 14.0
 
 # VERTICAL JOINS IN MET3
 # col runs the whole height, so the comparator below meets it at the bottom edge.
@@ -165,12 +163,13 @@ via2 $col_x $track(col_high)
 m3 $mid_x $track(mid_low) $track(mid_high)
 via2 $mid_x $track(mid_low)
 via2 $mid_x $track(mid_high)
-m3 $vss_x $vss_y $track(vss_high)
-via2 $vss_x $vss_y
-via2 $vss_x $track(vss_high)
+rect m3 [expr {$vssa_x-0.2}] 0 [expr {$vssa_x+0.2}] [expr {$track(vssa_high)+0.2}]
+via2 $vssa_x $track(vssa_low)
+via2 $vssa_x $track(vssa_high)
 
 # PORTS
 band_label vss metal2 0 $band(vss_bottom) $width $band(vss_top)
+band_label vssa metal2 0 [expr {$track(vssa_low)-0.15}] $width [expr {$track(vssa_low)+0.15}]
 band_label vbias metal2 0 $band(vbias_bottom) $width $band(vbias_top)
 band_label vcasc metal2 0 $band(vcasc_bottom) $width $band(vcasc_top)
 band_label col metal3 [expr {$col_x-0.3}] [expr {$height-0.6}] [expr {$col_x+0.3}] $height

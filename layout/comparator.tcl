@@ -725,13 +725,17 @@ via3 1.7 64.6
 foreach {x y} [list 1.72 $r3 1.72 $r0 18.28 $r3 18.28 $r0] { via2 $x $y }
 
 # TOP EDGE: COL, VSSA SHIELDS, RAMP AND VSS BANDS
-set top 135.9
+# The ramp band carries a row of 1280 strips, so it is 2.2 um of met4 (547 ohm over the row).
+# vssa shields in met4 keep it from the top row's sum plates below and the vss band above.
+set top 137.1
 set col_y 131.9
-array set top_band {vssa_1 {132.4 132.8} ramp {133.1 133.7} vssa_2 {134.0 134.4} vss {134.7 135.9}}
-pin_rect vssa metal2 0.0 132.4 20.0 132.8
-pin_rect ramp metal2 0.0 133.1 20.0 133.7
-pin_rect vssa metal2 0.0 134.0 20.0 134.4
-pin_rect vss metal2 0.0 134.7 20.0 $top
+array set top_band {vssa_1 {131.8 132.3} ramp {132.6 134.8} vssa_2 {135.1 135.6} vss {135.9 137.1}}
+foreach name {vssa_1 ramp vssa_2} {
+    lassign $top_band($name) y1 y2
+    pin_rect [lindex [split $name _] 0] metal4 0.0 $y1 20.0 $y2
+}
+pin_rect vss metal2 0.0 [lindex $top_band(vss) 0] 20.0 $top
+proc top_y {name} { global top_band; lassign $top_band($name) y1 y2; expr {($y1+$y2)/2.0} }
 
 # col enters at the top in met3, crosses the bands and spreads in met1 above the array.
 rect m3 2.7 $col_y 3.3 $top
@@ -745,27 +749,29 @@ m2 $r0 1.1 1.72
 via1 18.28 $col_y
 m2v 18.28 $r3 $col_y
 
-# ramp drops in met3 over the shield and in met2 to the two Cramp units.
+# ramp drops from its band in met3 and in met2 to the two Cramp units.
 foreach x {1.72 18.9} {
-    m3 $x $col_y 133.4
+    m3 $x $col_y [top_y ramp]
     via2 $x $col_y
-    via2 $x 133.4
+    via3 $x [top_y ramp]
 }
 m2v 1.72 $r3 $col_y
 m2v 18.9 $r0 $col_y
 m2 $r0 18.28 18.9
 
-# vssa shields tied together and to Chold's sheet
-m3 7.98 132.6 134.2
-via2 7.98 132.6
-via2 7.98 134.2
-m2v 7.98 $r2 132.6
+# vssa shields tied together and to Chold's sheet; a stub at x = 10 meets the sink's vssa.
+stack24 7.98 [top_y vssa_1]
+m3 7.98 [top_y vssa_1] [top_y vssa_2]
+via3 7.98 [top_y vssa_2]
+m2v 7.98 $r2 [top_y vssa_1]
 via2 7.98 $r2
+via3 10.0 [top_y vssa_2]
+m3 10.0 [top_y vssa_2] [expr {$top-0.2}]
 
 # vss from the top band down the east side to the second stage
-m3 17.6 $col_y 135.3
+m3 17.6 $col_y [top_y vss]
 via2 17.6 $col_y
-via2 17.6 135.3
+via2 17.6 [top_y vss]
 m2v 17.6 103.8 $col_y
 stack24 17.6 103.8
 m4h 103.8 17.35 18.9

@@ -13,11 +13,13 @@ C {devices/opin.sym} 1200 -90 0 0 {name=p_vtailc lab=vtailc}
 C {devices/iopin.sym} -500 80 0 1 {name=p_vdd lab=vdd}
 C {devices/iopin.sym} -500 -400 0 1 {name=p_vdd5 lab=vdd5}
 C {devices/iopin.sym} -500 400 0 1 {name=p_vss lab=vss}
+C {devices/iopin.sym} 1200 400 0 0 {name=p_vssa lab=vssa}
+N 800 400 1200 400 {}
+T {diodes and their copies return on vssa, the sources of the devices they bias} 560 420 0 0 0.2 0.2 {}
 N -500 -400 520 -400 {}
 N 520 -400 720 -400 {}
 N -500 400 -280 400 {}
 N -280 400 -80 400 {}
-N -80 400 220 400 {}
 N 220 400 520 400 {}
 N 520 400 800 400 {}
 N -500 80 -280 80 {}

@@ -7,7 +7,8 @@ E {}
 C {devices/iopin.sym} 0 -100 0 1 {name=p_col lab=col}
 C {devices/ipin.sym} 60 140 0 0 {name=p_vbias lab=vbias}
 C {devices/ipin.sym} 60 -60 0 0 {name=p_vcasc lab=vcasc}
-C {devices/iopin.sym} 0 300 0 1 {name=p_vss lab=vss}
+C {devices/iopin.sym} 0 300 0 1 {name=p_vssa lab=vssa}
+C {devices/iopin.sym} 0 380 0 1 {name=p_vss lab=vss}
 N 0 -100 220 -100 {}
 N 0 300 220 300 {}
 N 60 -60 180 -60 {}
@@ -70,3 +71,4 @@ N 780 140 780 200 {}
 N 820 230 820 300 {}
 T {cascode unit, matches the bias copy} 960 -50 0 0 0.2 0.2 {}
 T {bottom unit, 1 uA each, four for 4 uA} 960 150 0 0 0.2 0.2 {}
+T {sources return on vssa, the input's quiet ground; bodies on the substrate (vss)} 960 280 0 0 0.2 0.2 {}
