@@ -6,6 +6,7 @@ import math
 import sys
 from collections import Counter
 from pathlib import Path
+from typing import NamedTuple
 
 import klayout.db as db
 
@@ -25,6 +26,20 @@ BLOCKS = {
 
 BODIES = {"gate": ((66, 20), (65, 20)), "mim": ((89, 44), (89, 44))}
 INSTANCE_NAME = 61
+
+# ROUTING STACK
+# Drawn layer, label layer and sheet resistance (ohm/sq, from Magic's sky130A tech file) of each
+# conductor, bottom up, with the cut that joins it to the next.
+METALS = [("li", (67, 20), (67, 5), 12.8, (67, 44)),
+          ("met1", (68, 20), (68, 5), 0.125, (68, 44)),
+          ("met2", (69, 20), (69, 5), 0.125, (69, 44)),
+          ("met3", (70, 20), (70, 5), 0.047, (70, 44)),
+          ("met4", (71, 20), (71, 5), 0.047, (71, 44)),
+          ("met5", (72, 20), (72, 5), 0.029, None)]
+# A via3 (via4) over a MIM top plate lands on the plate, not on the metal under it.
+PLATES = {(70, 44): (89, 44), (71, 44): (97, 44)}
+STRIP_WIDTH = 20.0
+STRIPS = 1280
 
 
 class FloorplanError(RuntimeError):
@@ -155,6 +170,124 @@ def measure(name, block):
     return figures
 
 
+# BANDS OVER THE ROW
+
+class BandShape(NamedTuple):
+    block: str
+    layer: str
+    width_um: float
+    bottom_um: float
+    strip_ohm: float
+
+
+class Band(NamedTuple):
+    shapes: list
+    strip_ohm: float
+    row_ohm: float
+
+
+def full_span(region, box):
+    """Heights (dbu) at which region covers box from its west to its east edge."""
+    gaps = sorted((polygon.bbox().bottom, polygon.bbox().top)
+                  for polygon in (db.Region(box) - region).each())
+    spans, floor = [], box.bottom
+    for bottom, top in gaps + [(box.top, box.top)]:
+        if bottom > floor:
+            spans.append((floor, bottom))
+        floor = max(floor, top)
+    return spans
+
+
+def port_nets(name, gds):
+    """Each port label's net in one block: {port: {layer: region of that net}}, flattened."""
+    layout, cell = read_block(name, gds)
+    cell.flatten(-1, True)
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
+    metals, texts = {}, {}
+    previous_cut = None
+    for layer, drawn, label, _, cut in METALS:
+        metals[layer] = l2n.make_layer(layout.layer(*drawn), layer)
+        texts[layer] = l2n.make_text_layer(layout.layer(*label), layer + "_label")
+        l2n.connect(metals[layer])
+        l2n.connect(metals[layer], texts[layer])
+        if previous_cut is not None:
+            l2n.connect(previous_cut, metals[layer])
+        if cut is not None:
+            via = l2n.make_layer(layout.layer(*cut), layer + "_cut")
+            if cut in PLATES:
+                plate = l2n.make_layer(layout.layer(*PLATES[cut]), layer + "_plate")
+                landed = via - plate
+                l2n.register(landed, layer + "_landed")
+                l2n.connect(via)
+                l2n.connect(landed, via)
+                l2n.connect(metals[layer], landed)
+            else:
+                l2n.connect(via)
+                l2n.connect(metals[layer], via)
+            previous_cut = via
+    l2n.extract_netlist()
+
+    nets = {}
+    for layer, _, label, _, _ in METALS:
+        for text in cell.shapes(layout.layer(*label)).each():
+            if not text.is_text():
+                continue
+            net = l2n.probe_net(metals[layer], text.text.trans.disp.to_p())
+            if net is None:
+                raise FloorplanError(f"{name}: label {text.text_string} is on no {layer}")
+            nets.setdefault(text.text_string, {})[net.cluster_id] = net
+    box = cell.bbox()
+    ports = {}
+    for port, found in nets.items():
+        ports[port] = {layer: db.Region() for layer in metals}
+        for net in found.values():
+            for layer, region in metals.items():
+                ports[port][layer] += l2n.shapes_of_net(net, region, True)
+    return layout.dbu, box, ports
+
+
+def block_bands(name, gds):
+    dbu, box, ports = port_nets(name, gds)
+    width = round(STRIP_WIDTH / dbu)
+    if box.left > 0 or box.right < width:
+        raise FloorplanError(f"{name}: the block does not span the {STRIP_WIDTH:g} um strip")
+    strip = db.Box(0, box.bottom, width, box.top)
+    sheet = {layer: rsh for layer, _, _, rsh, _ in METALS}
+    found = {}
+    for port, layers in ports.items():
+        for layer, region in layers.items():
+            for bottom, top in full_span(region.merged(), strip):
+                band_width = (top - bottom) * dbu
+                found.setdefault(port, []).append(BandShape(
+                    name, layer, band_width, bottom * dbu, sheet[layer] * STRIP_WIDTH / band_width))
+    return found
+
+
+def bands(blocks=BLOCKS, strips=STRIPS):
+    """Bands of every port net across the strip, all its blocks' shapes in parallel."""
+    shapes = {}
+    for name, block in blocks.items():
+        for port, found in block_bands(name, block["gds"]).items():
+            shapes.setdefault(port, []).extend(found)
+    result = {}
+    for port, found in sorted(shapes.items()):
+        strip_ohm = 1 / sum(1 / shape.strip_ohm for shape in found)
+        result[port] = Band(found, strip_ohm, strip_ohm * strips)
+    return result
+
+
+def band_figures(found):
+    figures, lines = {}, []
+    for port, band in found.items():
+        figures[f"band_{port}_ohm"] = band.row_ohm
+        figures[f"band_{port}_strip_ohm"] = band.strip_ohm
+        figures[f"band_{port}_width_um"] = sum(shape.width_um for shape in band.shapes)
+        for shape in band.shapes:
+            lines.append(f"band {port}: {shape.layer} {shape.width_um:.6g} um wide from y "
+                         f"{shape.bottom_um:.6g} um in {shape.block}")
+    return figures, lines
+
+
 def main(blocks=BLOCKS):
     failures = []
     for name, block in blocks.items():
@@ -165,6 +298,18 @@ def main(blocks=BLOCKS):
             continue
         for figure, value in figures.items():
             print(f"{figure} = {value:.6g}")
+
+    if not failures:
+        try:
+            figures, lines = band_figures(bands(blocks))
+        except FloorplanError as error:
+            failures.append(str(error))
+        else:
+            for line in lines:
+                print(line)
+            for figure, value in figures.items():
+                print(f"{figure} = {value:.6g}")
+
     for failure in failures:
         print(f"error: floorplan: {failure}", file=sys.stderr)
     return 1 if failures else 0

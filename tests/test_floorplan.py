@@ -1,7 +1,7 @@
 import klayout.db as db
 import pytest
 
-from floorplan import FloorplanError, main, measure
+from floorplan import FloorplanError, bands, main, measure
 
 GROUPS = {"m1": ["m1a", "m1b"], "m2": ["m2a", "m2b"],
           "cpix": ["cpix_*"], "cramp": ["cramp_*"], "chold": ["chold_*"]}
@@ -115,3 +115,76 @@ def test_missing_gds_or_group_fails(tmp_path, capsys):
     assert "comparator_width_um = 18" in printed.out
     assert "column_source" not in printed.out
     assert "column_source: no GDS" in printed.err
+
+
+# BANDS
+
+def band_block(path, name, shapes, labels):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell(name)
+    cell.shapes(layout.layer(235, 4)).insert(db.DBox(0, 0, 20, 12))
+    for (layer, datatype), box in shapes:
+        cell.shapes(layout.layer(layer, datatype)).insert(db.DBox(*box))
+    for (layer, datatype), text, x, y in labels:
+        cell.shapes(layout.layer(layer, 5)).insert(db.DText(text, x, y))
+    layout.write(str(path))
+    return {"gds": str(path)}
+
+
+MET2, VIA2, MET3, VIA3, MET4, MIM = (69, 20), (69, 44), (70, 20), (70, 44), (71, 20), (89, 44)
+
+
+def test_one_band_of_metal_two(tmp_path):
+    block = band_block(tmp_path / "ramp.gds", "comparator",
+                       [(MET2, (0, 1.0, 20, 1.6))], [(MET2, "ramp", 10, 1.3)])
+    band = bands({"comparator": block})["ramp"]
+    assert [(shape.layer, shape.width_um) for shape in band.shapes] == [("met2", pytest.approx(0.6))]
+    assert band.strip_ohm == pytest.approx(0.125 * 20 / 0.6)
+    assert band.row_ohm == pytest.approx(0.125 * 20 / 0.6 * 1280)
+
+
+def test_joined_shapes_across_layers_and_blocks_are_in_parallel(tmp_path):
+    # The met4 band has no label of its own; a via stack at x = 5 joins it to the met2 band.
+    comparator = band_block(tmp_path / "comparator.gds", "comparator", [
+        (MET2, (0, 1.0, 20, 1.6)), (MET4, (0, 4.0, 20, 6.0)),
+        (VIA2, (4.9, 1.2, 5.1, 1.4)), (MET3, (4.8, 1.1, 5.2, 5.0)), (VIA3, (4.9, 4.5, 5.1, 4.7)),
+        (MET2, (0.5, 8.0, 20, 9.0)), (MET2, (0, 10.0, 20, 10.4))],
+        [(MET2, "vss", 10, 1.3), (MET2, "vss", 10, 8.5)])
+    column_source = band_block(tmp_path / "column_source.gds", "column_source",
+                               [(MET2, (0, 0, 20, 1.2))], [(MET2, "vss", 10, 0.6)])
+    found = bands({"comparator": comparator, "column_source": column_source})
+    band = found["vss"]
+    assert sorted((shape.block, shape.layer, round(shape.width_um, 3)) for shape in band.shapes) == [
+        ("column_source", "met2", 1.2), ("comparator", "met2", 0.6), ("comparator", "met4", 2.0)]
+    conductance = 0.6 / (0.125 * 20) + 2.0 / (0.047 * 20) + 1.2 / (0.125 * 20)
+    assert band.strip_ohm == pytest.approx(1 / conductance)
+    # The shape that stops short of the west edge and the unlabelled one are no band.
+    assert set(found) == {"vss"}
+
+
+def test_via_onto_a_plate_does_not_join_the_metal_under_it(tmp_path):
+    block = band_block(tmp_path / "plate.gds", "comparator", [
+        (MET2, (0, 1.0, 20, 1.6)), (VIA2, (4.9, 1.2, 5.1, 1.4)), (MET3, (2, 1.1, 8, 7)),
+        (MIM, (3, 3, 7, 6.5)), (VIA3, (4.9, 4.5, 5.1, 4.7)), (MET4, (0, 4.0, 20, 6.0))],
+        [(MET2, "ramp", 10, 1.3)])
+    band = bands({"comparator": block})["ramp"]
+    assert [shape.layer for shape in band.shapes] == ["met2"]
+
+
+def test_band_figures_are_printed(tmp_path, capsys):
+    comparator = write_block(tmp_path / "comparator.gds", width=20.0)
+    layout = db.Layout()
+    layout.read(comparator["gds"])
+    top = layout.cell("comparator")
+    top.shapes(layout.layer(*MET2)).insert(db.DBox(0, 58, 20, 58.6))
+    top.shapes(layout.layer(69, 5)).insert(db.DText("ramp", 10, 58.3))
+    layout.write(comparator["gds"])
+    column_source = band_block(tmp_path / "column_source.gds", "column_source",
+                               [(MET2, (0, 0, 20, 1.2))], [(MET2, "vss", 10, 0.6)])
+    assert main({"comparator": comparator, "column_source": column_source}) == 0
+    printed = capsys.readouterr().out
+    assert "band_ramp_ohm = 5333.33" in printed
+    assert "band_ramp_width_um = 0.6" in printed
+    assert "band ramp: met2 0.6 um" in printed
+    assert "band_vss_ohm = 2666.67" in printed
