@@ -20,12 +20,20 @@ BLOCKS = {
         "groups": {"m1": ["m1a", "m1b"], "m2": ["m2a", "m2b"],
                    "cpix": ["cpix_*"], "cramp": ["cramp_*"], "chold": ["chold_*"]},
         "kinds": {"pair": (["m1", "m2"], "gate"), "capacitor": (["cpix", "cramp", "chold"], "mim")},
+        "dummies": ["dummy_pair_aw", "dummy_pair_ae", "dummy_pair_bw", "dummy_pair_be",
+                    "dummy_mirror_w", "dummy_mirror_e",
+                    "dummy_cascode_1w", "dummy_cascode_1e", "dummy_cascode_2w", "dummy_cascode_2e",
+                    "dummy_tail_1", "dummy_tail_2"],
+        # Units whose surroundings must match, and units counted against them (printed only)
+        "surroundings": {"pair": (["m1", "m2"], "gate", []),
+                         "cpix_cramp": (["cpix", "cramp"], "mim", ["chold"])},
     },
     "column_source": {"gds": "build/layout/column_source.gds"},
 }
 
 BODIES = {"gate": ((66, 20), (65, 20)), "mim": ((89, 44), (89, 44))}
 INSTANCE_NAME = 61
+MARGIN = 2.0 # um of surroundings compared around a unit's body
 
 # ROUTING STACK
 # Drawn layer, label layer and sheet resistance (ohm/sq, from Magic's sky130A tech file) of each
@@ -126,9 +134,88 @@ def unit_signature(layout, instance):
     return (tuple(layers), round(transform.mag, 6), abs(axis.x) > 0.5)
 
 
+# SURROUNDINGS OF MATCHED UNITS
+
+def parent_layers(layout, cell):
+    return {str(layout.get_info(index)): db.Region(cell.begin_shapes_rec(index)).merged()
+            for index in layout.layer_indexes()}
+
+
+def window(layout, instance, kind_body):
+    """The box around a unit's body, in its cell's frame, and its outline in the parent."""
+    core = body(layout, instance.cell, kind_body)
+    if core.is_empty():
+        raise FloorplanError(f"{instance.property(INSTANCE_NAME)} has no {kind_body} body")
+    box = core.bbox().enlarged(round(MARGIN / layout.dbu))
+    return box, db.Region(box).transformed(instance.cplx_trans)
+
+
+def surroundings(layout, layers, instance, kind_body):
+    """Every layer's shapes in a unit's window, read back into the unit's own frame.
+
+    The window's lower left corner is the origin, so that units whose cells differ only by
+    their origin compare equal, and a mirrored unit's window is flipped back as it is drawn.
+    """
+    box, outline = window(layout, instance, kind_body)
+    back = instance.cplx_trans.inverted()
+    found = []
+    for layer in sorted(layers):
+        inside = (layers[layer] & outline).transformed(back).moved(-box.left, -box.bottom)
+        if not inside.is_empty():
+            found.append((layer, tuple(sorted(str(polygon) for polygon in inside.merged().each()))))
+    return tuple(found)
+
+
+def differences(layout, layers, instance, reference, kind_body):
+    """Where one unit's surroundings differ from another's, in parent coordinates (um)."""
+    box, outline = window(layout, instance, kind_body)
+    reference_box, reference_outline = window(layout, reference, kind_body)
+    # The reference's window, read into this unit's place
+    carry = (instance.cplx_trans * db.ICplxTrans(reference_box.left - box.left,
+                                                  reference_box.bottom - box.bottom).inverted()
+             * reference.cplx_trans.inverted())
+    found = []
+    for layer in sorted(layers):
+        own = layers[layer] & outline
+        other = (layers[layer] & reference_outline).transformed(carry)
+        odd = (own ^ other).merged()
+        if not odd.is_empty():
+            extent = odd.bbox().to_dtype(layout.dbu)
+            found.append(f"{layer} {odd.area() * layout.dbu ** 2:.3f} um2 within "
+                         f"({extent.left:.3f}, {extent.bottom:.3f}; {extent.right:.3f}, {extent.top:.3f})")
+    return found
+
+
+def compare_surroundings(name, layout, cell, instances, members, block):
+    layers = parent_layers(layout, cell)
+    figures, lines = {}, []
+    for kind, (groups, kind_body, against) in block.get("surroundings", {}).items():
+        units = [member for group in groups for member in members[group]]
+        seen = {unit: surroundings(layout, layers, instances[unit], kind_body) for unit in units}
+        classes = Counter(seen.values())
+        common, count = classes.most_common(1)[0]
+        reference = next(unit for unit in units if seen[unit] == common)
+        figures[f"{name}_{kind}_surround_differing"] = len(units) - count
+        odd = [unit for unit in units if seen[unit] != common]
+
+        others = [member for group in against for member in members[group]]
+        if others:
+            own = set(seen.values())
+            for unit in others:
+                seen[unit] = surroundings(layout, layers, instances[unit], kind_body)
+            odd += [unit for unit in others if seen[unit] not in own]
+            figures[f"{name}_{'_'.join(against)}_surround_differing"] = sum(
+                seen[unit] not in own for unit in others)
+
+        for unit in odd:
+            for where in differences(layout, layers, instances[unit], instances[reference], kind_body):
+                lines.append(f"surroundings {unit} against {reference}: {where}")
+    return figures, lines
+
+
 # FIGURES OF ONE BLOCK
 
-def measure(name, block):
+def measure(name, block, lines=None):
     layout, cell = read_block(name, block["gds"])
     box = cell.dbbox()
     figures = {f"{name}_width_um": box.width(), f"{name}_height_um": box.height()}
@@ -138,6 +225,9 @@ def measure(name, block):
     instances = named_instances(cell)
     members = {group: group_members(instances, patterns, name, group)
                for group, patterns in block["groups"].items()}
+    missing = [dummy for dummy in block.get("dummies", []) if dummy not in instances]
+    if missing:
+        raise FloorplanError(f"{name}: no dummy {', '.join(missing)}")
     unequal = 0
     for kind, (groups, kind_body) in block["kinds"].items():
         centres = {}
@@ -167,6 +257,11 @@ def measure(name, block):
                              for group in groups for member in members[group])
         unequal += sum(signatures.values()) - max(signatures.values())
     figures[f"{name}_unequal_units"] = unequal
+
+    found, notes = compare_surroundings(name, layout, cell, instances, members, block)
+    figures.update(found)
+    if lines is not None:
+        lines.extend(notes)
     return figures
 
 
@@ -291,11 +386,14 @@ def band_figures(found):
 def main(blocks=BLOCKS):
     failures = []
     for name, block in blocks.items():
+        lines = []
         try:
-            figures = measure(name, block)
+            figures = measure(name, block, lines)
         except FloorplanError as error:
             failures.append(str(error))
             continue
+        for line in lines:
+            print(line)
         for figure, value in figures.items():
             print(f"{figure} = {value:.6g}")
 

@@ -117,6 +117,85 @@ def test_missing_gds_or_group_fails(tmp_path, capsys):
     assert "column_source: no GDS" in printed.err
 
 
+
+# DUMMIES AND SURROUNDINGS
+# Units 20 um apart, so that each window holds only its own unit and what a test draws beside
+# it; the b halves and every second capacitor are flipped east to west.
+SPACED_PAIR = {"m1a": (10, 10, False), "m2a": (30, 10, False), "m1b": (50, 10, True), "m2b": (70, 10, True)}
+SPACED_CAPACITORS = {"cpix_0": (10, 40, False), "cpix_1": (30, 40, True), "cramp_0": (50, 40, False),
+                     "cramp_1": (70, 40, True), "chold_0": (90, 40, False), "chold_1": (110, 40, True)}
+DUMMIES = {"dummy_w": (90, 10), "dummy_e": (110, 10)}
+BESIDE = {"gate": (1.0, -1.0, 1.5, 1.0), "mim": (2.5, -1.0, 3.0, 1.0)}
+
+
+def transform(x, y, mirror):
+    return db.DCplxTrans(1, 180, True, x, y) if mirror else db.DCplxTrans(1, 0, False, x, y)
+
+
+def spaced_block(path, dummies=DUMMIES, beside=(), beside_parent=()):
+    """Metal on met1 beside the units in beside (in each unit's own frame) or in beside_parent
+    (east of the unit as the parent sees it)."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    gate = unit_cell(layout, "nfet", [((66, 20), (-0.5, -1.3, 0.5, 1.3)), ((65, 20), (-0.8, -1.0, 0.8, 1.0))])
+    mim = unit_cell(layout, "mim", [((89, 44), (-3.23, -2.5, 1.77, 2.5)), ((70, 20), (-3.4, -2.7, 3.4, 2.7))])
+    top = layout.create_cell("comparator")
+    top.shapes(layout.layer(235, 4)).insert(db.DBox(0, 0, 120, 60))
+    metal = layout.layer(68, 20)
+    units = [(name, place, gate, "gate") for name, place in SPACED_PAIR.items()] + [
+        (name, place, mim, "mim") for name, place in SPACED_CAPACITORS.items()]
+    for name, (x, y, mirror), cell, kind in units:
+        place(top, cell, name, x, y, mirror)
+        if name in beside:
+            top.shapes(metal).insert(transform(x, y, mirror) * db.DBox(*BESIDE[kind]))
+        if name in beside_parent:
+            top.shapes(metal).insert(db.DBox(*BESIDE[kind]).moved(db.DVector(x, y)))
+    for name, (x, y) in dummies.items():
+        place(top, gate, name, x, y)
+    layout.write(str(path))
+    return {"gds": str(path), "groups": GROUPS, "kinds": KINDS, "dummies": list(DUMMIES),
+            "surroundings": {"pair": (["m1", "m2"], "gate", []),
+                             "cpix_cramp": (["cpix", "cramp"], "mim", ["chold"])}}
+
+
+def surround_figures(block):
+    figures = measure("comparator", block)
+    return (figures["comparator_pair_surround_differing"],
+            figures["comparator_cpix_cramp_surround_differing"],
+            figures["comparator_chold_surround_differing"])
+
+
+def test_missing_dummy_fails_naming_it(tmp_path):
+    assert surround_figures(spaced_block(tmp_path / "all.gds")) == (0, 0, 0)
+    block = spaced_block(tmp_path / "no_east.gds", dummies={"dummy_w": (90, 10)})
+    with pytest.raises(FloorplanError, match="no dummy dummy_e"):
+        measure("comparator", block)
+
+
+def test_metal_beside_one_unit_in_the_parent_differs(tmp_path):
+    assert surround_figures(spaced_block(tmp_path / "pair.gds", beside=["m2b"])) == (1, 0, 0)
+    assert surround_figures(spaced_block(tmp_path / "cpix.gds", beside=["cpix_1"])) == (0, 1, 0)
+    assert surround_figures(spaced_block(tmp_path / "chold.gds", beside=["chold_0"])) == (0, 0, 1)
+
+
+def test_mirrored_unit_with_mirrored_surroundings_is_equal(tmp_path):
+    every = list(SPACED_PAIR) + list(SPACED_CAPACITORS)
+    assert surround_figures(spaced_block(tmp_path / "own.gds", beside=every)) == (0, 0, 0)
+    # The same metal east of every unit as the parent sees it is west of each flipped unit.
+    # Each Chold unit still matches a Cpix or Cramp unit drawn the same way round.
+    assert surround_figures(spaced_block(tmp_path / "parent.gds", beside_parent=every)) == (2, 2, 0)
+
+
+def test_differing_surroundings_are_located(tmp_path, capsys):
+    block = spaced_block(tmp_path / "cramp.gds", beside=["cramp_1"])
+    column_source = band_block(tmp_path / "column_source.gds", "column_source",
+                               [(MET2, (0, 0, 20, 1.2))], [(MET2, "vss", 10, 0.6)])
+    main({"comparator": block, "column_source": column_source})
+    printed = capsys.readouterr().out
+    # cramp_1 sits at x = 70 flipped, so its own east is the parent's west.
+    assert "surroundings cramp_1 against cpix_0: 68/20 1.000 um2 within (67.000, 39.000; 67.500, 41.000)" in printed
+
+
 # BANDS
 
 def band_block(path, name, shapes, labels):
