@@ -352,3 +352,52 @@ transistors by 1 LSB. The sequencer now opens the switches a cycle (20 ns) befor
 down, and the model's comparator runs do the same. With `signoff sim signoff/column.toml model
 --corner ss_cold` the injection then read -4.2 mV, the two delays 279.0 and 279.0 ns and the
 INL 0.055 LSB.
+
+Dummies and surroundings not read
+---------------------------------
+
+The floorplan bench found the matched units by their instance names and compared only each
+unit's own cell. With dummy_pair_ae or dummy_mirror_w deleted every figure stayed 0, and metal
+drawn beside one unit in the comparator's own cell was not seen. The bench now stops when any of
+the twelve named dummies is missing, and compares every drawn layer of the flattened comparator
+within 2 um of each unit's body, read in the unit's own frame. On the drawing, 3 of the 4 pair
+halves and 3 of the 4 Cpix and Cramp units differ from each other (GDS heights below).
+
+In the input pair:
+
+- m1a and m2a, mirror images about x = 10 um, reach tracks at different heights: their drains
+  at y = 67.5 (first) and 66.5 um (mirror), their gates at 70.85 (sum) and 71.85 um (hold).
+  In row b, m1b's drain and gate reach 65.0 and 61.75 um, and m2b's 66.0 and 60.75 um.
+- The tail trunk (met3 at x = 9.0 um) and the quiet line (met4 at x = 11.5 um) run over the
+  pair with no mirror image at 11.0 and 8.5 um.
+- first's met4 crossing and its met3 patch at x = 7.5 um (y = 59.75 to 63.0 um) lie beside m2b,
+  and nothing lies at 12.5 um beside m1b.
+- Row a has the vssa tap strip at y = 71.35 um beyond its gate contacts. Row b is turned over
+  and has only the met2 shields on that side.
+
+In Cpix and Cramp:
+
+- The top row (cramp_a, cpix_a) has Chold's plates below it and col's met1 line at
+  y = 137.9 um above it. The bottom row (cpix_b, cramp_b) has Chold's plates above it and sum's
+  met2 line at y = 110.0 um below it. Both rows are flipped only east to west, so they can't
+  match.
+- In the top row, col's met1 line runs from x = 1.0 to 18.4 um with vias at 1.1 and 18.28 um,
+  col enters in met3 at x = 3.0 um with nothing at 17.0 um, ramp drops in met3 at x = 1.72 and
+  18.9 um, and the vssa shields' tie (met2 at x = 7.98 um) passes cramp_a with nothing at
+  12.02 um.
+- The vss riser (met2 at x = 17.6 um, y = 109.8 to 137.9 um) passes cpix_a and cramp_b, with
+  nothing at 2.4 um.
+- Below the bottom row, sum's met2 line ends at x = 3.3 and 16.7 um, its stacks sit at 3.3 and
+  13.3 um, its met4 drops are 0.6 um wide at 3.3 um and 0.5 um wide at 13.3 um with the stub
+  widened east to 16.8 um, and Chold's met3 tail (x = 7.5 to 12.0 um) with its via3 at 8.0 um
+  and the vss riser's via stack and met4 jog at 17.6 um have no mirror image.
+
+The pair_surroundings and cpix_cramp_surroundings rows stay pending until the pair and the array
+are redrawn.
+
+Ramp band too narrow for a row
+------------------------------
+
+The ramp's band is 0.6 um of met2, 4.17 ohm a strip and 5.33 kohm over 1280 strips as the
+floorplan bench reads it, against the 600 ohm that the ramp rows assume. It needs at least
+2.01 um of met4 or 1.24 um of met5. The ramp_band row stays pending until the band is redrawn.

@@ -161,6 +161,12 @@ The ramp's rise between the two trips is read from the conversion bench's wavefo
 trim and the wider stub the strip read codes of 401 at tt and ss_cold and noise of 0.356, 0.297
 and 0.450 LSB. The floorplan bench reads widths of 20 um, centroid offsets of 0 and no unequal unit.
 
+The floorplan bench also requires the twelve dummies by name and compares every drawn layer
+within 2 um of each pair half's gate and each capacitor unit's plate, in the unit's own frame.
+As drawn, no two of the four pair halves and no two of the four Cpix and Cramp units see the same
+surroundings (3 of 4 differ in each group), and no Chold unit matches a Cpix or Cramp unit. The
+differences are listed in the design failures.
+
 These runs were made with the ramp armed on the same clock edge as the end of autozero. The
 sequencer now opens the autozero switches a cycle before the arm step (see the design
 failures), and the whole `signoff run signoff/column.toml` on commit 0ff9b3d then read ramp
@@ -275,3 +281,27 @@ and through one bench on its extraction (`benches/column_tile.sp`): the three st
 autozero, each column line on the same source through 10 kohm, must each sink 4 uA within 5%
 through the shared bias bands. Its planted fault (`tests/faults/tile_band_cut.patch`) cuts the
 vtail band where the first two strips meet, and LVS fails.
+
+# Strip over a row
+
+A row abuts 1280 strips, so each shared band is 25.6 mm long. The floorplan bench reads the
+bands of both blocks from the GDS: every shape of a port's net that covers the strip from x = 0
+to 20 um, on any layer from li to met5, found through the labels and the via stack (a via3 on a
+MIM top plate does not join the met3 under it). Shapes of one net are taken in parallel, and the
+resistance comes from Magic's sheet resistances (met1 and met2 0.125 ohm/sq, met3 and met4
+0.047, met5 0.029, li 12.8), because the extraction is capacitance only. Row benches import the
+same reading (`from floorplan import bands`) to build their line models.
+
+`signoff sim signoff/column.toml floorplan --corner tt` reads, as drawn:
+
+| Net | Shapes (um of met2) | Per strip (ohm) | Over the row (ohm) |
+|---|---|---|---|
+| ramp | 0.6 | 4.17 | 5333 |
+| vss | 0.8 and 1.2 (comparator), 1.2 (sink) | 0.78 | 1000 |
+| vssa | 0.8, 0.4 and 0.4 | 1.56 | 2000 |
+| vdd | 0.8 | 3.13 | 4000 |
+| az, pd, vtail, vtailc | 0.4 each | 6.25 | 8000 |
+| vbias, vcasc | 0.6 each (sink) | 4.17 | 5333 |
+
+The ramp_band row asks for 600 ohm or less over the row, which needs at least 2.01 um of met4
+or 1.24 um of met5.
