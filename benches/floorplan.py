@@ -1,4 +1,4 @@
-"""Block sizes, centroid offsets of matched groups and unequal units, read from the drawn GDS."""
+"""Block sizes, matching of the comparator's units and the shared bands, read from the drawn GDS."""
 
 import fnmatch
 import itertools
@@ -33,7 +33,7 @@ BLOCKS = {
 
 BODIES = {"gate": ((66, 20), (65, 20)), "mim": ((89, 44), (89, 44))}
 INSTANCE_NAME = 61
-MARGIN = 2.0 # um of surroundings compared around a unit's body
+MARGIN = 2.0  # um of surroundings compared around a unit's body
 
 # ROUTING STACK
 # Drawn layer, label layer and sheet resistance (ohm/sq, from Magic's sky130A tech file) of each
@@ -171,8 +171,8 @@ def differences(layout, layers, instance, reference, kind_body):
     box, outline = window(layout, instance, kind_body)
     reference_box, reference_outline = window(layout, reference, kind_body)
     # The reference's window, read into this unit's place
-    carry = (instance.cplx_trans * db.ICplxTrans(reference_box.left - box.left,
-                                                  reference_box.bottom - box.bottom).inverted()
+    carry = (instance.cplx_trans
+             * db.ICplxTrans(box.left - reference_box.left, box.bottom - reference_box.bottom)
              * reference.cplx_trans.inverted())
     found = []
     for layer in sorted(layers):
