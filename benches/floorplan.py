@@ -1,4 +1,4 @@
-"""Block sizes, centroid offsets of matched groups and unequal units, read from the drawn GDS."""
+"""Block sizes, matching of the comparator's units and the shared bands, read from the drawn GDS."""
 
 import fnmatch
 import itertools
@@ -6,6 +6,7 @@ import math
 import sys
 from collections import Counter
 from pathlib import Path
+from typing import NamedTuple
 
 import klayout.db as db
 
@@ -19,12 +20,34 @@ BLOCKS = {
         "groups": {"m1": ["m1a", "m1b"], "m2": ["m2a", "m2b"],
                    "cpix": ["cpix_*"], "cramp": ["cramp_*"], "chold": ["chold_*"]},
         "kinds": {"pair": (["m1", "m2"], "gate"), "capacitor": (["cpix", "cramp", "chold"], "mim")},
+        "dummies": ["dummy_pair_aw", "dummy_pair_ae", "dummy_pair_bw", "dummy_pair_be",
+                    "dummy_mirror_w", "dummy_mirror_e",
+                    "dummy_cascode_1w", "dummy_cascode_1e", "dummy_cascode_2w", "dummy_cascode_2e",
+                    "dummy_tail_1", "dummy_tail_2"],
+        # Units whose surroundings must match, and units counted against them (printed only)
+        "surroundings": {"pair": (["m1", "m2"], "gate", []),
+                         "cpix_cramp": (["cpix", "cramp"], "mim", ["chold"])},
     },
     "column_source": {"gds": "build/layout/column_source.gds"},
 }
 
 BODIES = {"gate": ((66, 20), (65, 20)), "mim": ((89, 44), (89, 44))}
 INSTANCE_NAME = 61
+MARGIN = 2.0  # um of surroundings compared around a unit's body
+
+# ROUTING STACK
+# Drawn layer, label layer and sheet resistance (ohm/sq, from Magic's sky130A tech file) of each
+# conductor, bottom up, with the cut that joins it to the next.
+METALS = [("li", (67, 20), (67, 5), 12.8, (67, 44)),
+          ("met1", (68, 20), (68, 5), 0.125, (68, 44)),
+          ("met2", (69, 20), (69, 5), 0.125, (69, 44)),
+          ("met3", (70, 20), (70, 5), 0.047, (70, 44)),
+          ("met4", (71, 20), (71, 5), 0.047, (71, 44)),
+          ("met5", (72, 20), (72, 5), 0.029, None)]
+# A via3 (via4) over a MIM top plate lands on the plate, not on the metal under it.
+PLATES = {(70, 44): (89, 44), (71, 44): (97, 44)}
+STRIP_WIDTH = 20.0
+STRIPS = 1280
 
 
 class FloorplanError(RuntimeError):
@@ -111,9 +134,88 @@ def unit_signature(layout, instance):
     return (tuple(layers), round(transform.mag, 6), abs(axis.x) > 0.5)
 
 
+# SURROUNDINGS OF MATCHED UNITS
+
+def parent_layers(layout, cell):
+    return {str(layout.get_info(index)): db.Region(cell.begin_shapes_rec(index)).merged()
+            for index in layout.layer_indexes()}
+
+
+def window(layout, instance, kind_body):
+    """The box around a unit's body, in its cell's frame, and its outline in the parent."""
+    core = body(layout, instance.cell, kind_body)
+    if core.is_empty():
+        raise FloorplanError(f"{instance.property(INSTANCE_NAME)} has no {kind_body} body")
+    box = core.bbox().enlarged(round(MARGIN / layout.dbu))
+    return box, db.Region(box).transformed(instance.cplx_trans)
+
+
+def surroundings(layout, layers, instance, kind_body):
+    """Every layer's shapes in a unit's window, read back into the unit's own frame.
+
+    The window's lower left corner is the origin, so that units whose cells differ only by
+    their origin compare equal, and a mirrored unit's window is flipped back as it is drawn.
+    """
+    box, outline = window(layout, instance, kind_body)
+    back = instance.cplx_trans.inverted()
+    found = []
+    for layer in sorted(layers):
+        inside = (layers[layer] & outline).transformed(back).moved(-box.left, -box.bottom)
+        if not inside.is_empty():
+            found.append((layer, tuple(sorted(str(polygon) for polygon in inside.merged().each()))))
+    return tuple(found)
+
+
+def differences(layout, layers, instance, reference, kind_body):
+    """Where one unit's surroundings differ from another's, in parent coordinates (um)."""
+    box, outline = window(layout, instance, kind_body)
+    reference_box, reference_outline = window(layout, reference, kind_body)
+    # The reference's window, read into this unit's place
+    carry = (instance.cplx_trans
+             * db.ICplxTrans(box.left - reference_box.left, box.bottom - reference_box.bottom)
+             * reference.cplx_trans.inverted())
+    found = []
+    for layer in sorted(layers):
+        own = layers[layer] & outline
+        other = (layers[layer] & reference_outline).transformed(carry)
+        odd = (own ^ other).merged()
+        if not odd.is_empty():
+            extent = odd.bbox().to_dtype(layout.dbu)
+            found.append(f"{layer} {odd.area() * layout.dbu ** 2:.3f} um2 within "
+                         f"({extent.left:.3f}, {extent.bottom:.3f}; {extent.right:.3f}, {extent.top:.3f})")
+    return found
+
+
+def compare_surroundings(name, layout, cell, instances, members, block):
+    layers = parent_layers(layout, cell)
+    figures, lines = {}, []
+    for kind, (groups, kind_body, against) in block.get("surroundings", {}).items():
+        units = [member for group in groups for member in members[group]]
+        seen = {unit: surroundings(layout, layers, instances[unit], kind_body) for unit in units}
+        classes = Counter(seen.values())
+        common, count = classes.most_common(1)[0]
+        reference = next(unit for unit in units if seen[unit] == common)
+        figures[f"{name}_{kind}_surround_differing"] = len(units) - count
+        odd = [unit for unit in units if seen[unit] != common]
+
+        others = [member for group in against for member in members[group]]
+        if others:
+            own = set(seen.values())
+            for unit in others:
+                seen[unit] = surroundings(layout, layers, instances[unit], kind_body)
+            odd += [unit for unit in others if seen[unit] not in own]
+            figures[f"{name}_{'_'.join(against)}_surround_differing"] = sum(
+                seen[unit] not in own for unit in others)
+
+        for unit in odd:
+            for where in differences(layout, layers, instances[unit], instances[reference], kind_body):
+                lines.append(f"surroundings {unit} against {reference}: {where}")
+    return figures, lines
+
+
 # FIGURES OF ONE BLOCK
 
-def measure(name, block):
+def measure(name, block, lines=None):
     layout, cell = read_block(name, block["gds"])
     box = cell.dbbox()
     figures = {f"{name}_width_um": box.width(), f"{name}_height_um": box.height()}
@@ -123,6 +225,9 @@ def measure(name, block):
     instances = named_instances(cell)
     members = {group: group_members(instances, patterns, name, group)
                for group, patterns in block["groups"].items()}
+    missing = [dummy for dummy in block.get("dummies", []) if dummy not in instances]
+    if missing:
+        raise FloorplanError(f"{name}: no dummy {', '.join(missing)}")
     unequal = 0
     for kind, (groups, kind_body) in block["kinds"].items():
         centres = {}
@@ -152,19 +257,157 @@ def measure(name, block):
                              for group in groups for member in members[group])
         unequal += sum(signatures.values()) - max(signatures.values())
     figures[f"{name}_unequal_units"] = unequal
+
+    found, notes = compare_surroundings(name, layout, cell, instances, members, block)
+    figures.update(found)
+    if lines is not None:
+        lines.extend(notes)
     return figures
+
+
+# BANDS OVER THE ROW
+
+class BandShape(NamedTuple):
+    block: str
+    layer: str
+    width_um: float
+    bottom_um: float
+    strip_ohm: float
+
+
+class Band(NamedTuple):
+    shapes: list
+    strip_ohm: float
+    row_ohm: float
+
+
+def full_span(region, box):
+    """Heights (dbu) at which region covers box from its west to its east edge."""
+    gaps = sorted((polygon.bbox().bottom, polygon.bbox().top)
+                  for polygon in (db.Region(box) - region).each())
+    spans, floor = [], box.bottom
+    for bottom, top in gaps + [(box.top, box.top)]:
+        if bottom > floor:
+            spans.append((floor, bottom))
+        floor = max(floor, top)
+    return spans
+
+
+def port_nets(name, gds):
+    """Each port label's net in one block: {port: {layer: region of that net}}, flattened."""
+    layout, cell = read_block(name, gds)
+    cell.flatten(-1, True)
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
+    metals, texts = {}, {}
+    previous_cut = None
+    for layer, drawn, label, _, cut in METALS:
+        metals[layer] = l2n.make_layer(layout.layer(*drawn), layer)
+        texts[layer] = l2n.make_text_layer(layout.layer(*label), layer + "_label")
+        l2n.connect(metals[layer])
+        l2n.connect(metals[layer], texts[layer])
+        if previous_cut is not None:
+            l2n.connect(previous_cut, metals[layer])
+        if cut is not None:
+            via = l2n.make_layer(layout.layer(*cut), layer + "_cut")
+            if cut in PLATES:
+                plate = l2n.make_layer(layout.layer(*PLATES[cut]), layer + "_plate")
+                landed = via - plate
+                l2n.register(landed, layer + "_landed")
+                l2n.connect(via)
+                l2n.connect(landed, via)
+                l2n.connect(metals[layer], landed)
+            else:
+                l2n.connect(via)
+                l2n.connect(metals[layer], via)
+            previous_cut = via
+    l2n.extract_netlist()
+
+    nets = {}
+    for layer, _, label, _, _ in METALS:
+        for text in cell.shapes(layout.layer(*label)).each():
+            if not text.is_text():
+                continue
+            net = l2n.probe_net(metals[layer], text.text.trans.disp.to_p())
+            if net is None:
+                raise FloorplanError(f"{name}: label {text.text_string} is on no {layer}")
+            nets.setdefault(text.text_string, {})[net.cluster_id] = net
+    box = cell.bbox()
+    ports = {}
+    for port, found in nets.items():
+        ports[port] = {layer: db.Region() for layer in metals}
+        for net in found.values():
+            for layer, region in metals.items():
+                ports[port][layer] += l2n.shapes_of_net(net, region, True)
+    return layout.dbu, box, ports
+
+
+def block_bands(name, gds):
+    dbu, box, ports = port_nets(name, gds)
+    width = round(STRIP_WIDTH / dbu)
+    if box.left > 0 or box.right < width:
+        raise FloorplanError(f"{name}: the block does not span the {STRIP_WIDTH:g} um strip")
+    strip = db.Box(0, box.bottom, width, box.top)
+    sheet = {layer: rsh for layer, _, _, rsh, _ in METALS}
+    found = {}
+    for port, layers in ports.items():
+        for layer, region in layers.items():
+            for bottom, top in full_span(region.merged(), strip):
+                band_width = (top - bottom) * dbu
+                found.setdefault(port, []).append(BandShape(
+                    name, layer, band_width, bottom * dbu, sheet[layer] * STRIP_WIDTH / band_width))
+    return found
+
+
+def bands(blocks=BLOCKS, strips=STRIPS):
+    """Bands of every port net across the strip, all its blocks' shapes in parallel."""
+    shapes = {}
+    for name, block in blocks.items():
+        for port, found in block_bands(name, block["gds"]).items():
+            shapes.setdefault(port, []).extend(found)
+    result = {}
+    for port, found in sorted(shapes.items()):
+        strip_ohm = 1 / sum(1 / shape.strip_ohm for shape in found)
+        result[port] = Band(found, strip_ohm, strip_ohm * strips)
+    return result
+
+
+def band_figures(found):
+    figures, lines = {}, []
+    for port, band in found.items():
+        figures[f"band_{port}_ohm"] = band.row_ohm
+        figures[f"band_{port}_strip_ohm"] = band.strip_ohm
+        figures[f"band_{port}_width_um"] = sum(shape.width_um for shape in band.shapes)
+        for shape in band.shapes:
+            lines.append(f"band {port}: {shape.layer} {shape.width_um:.6g} um wide from y "
+                         f"{shape.bottom_um:.6g} um in {shape.block}")
+    return figures, lines
 
 
 def main(blocks=BLOCKS):
     failures = []
     for name, block in blocks.items():
+        lines = []
         try:
-            figures = measure(name, block)
+            figures = measure(name, block, lines)
         except FloorplanError as error:
             failures.append(str(error))
             continue
+        for line in lines:
+            print(line)
         for figure, value in figures.items():
             print(f"{figure} = {value:.6g}")
+
+    if not failures:
+        try:
+            figures, lines = band_figures(bands(blocks))
+        except FloorplanError as error:
+            failures.append(str(error))
+        else:
+            for line in lines:
+                print(line)
+            for figure, value in figures.items():
+                print(f"{figure} = {value:.6g}")
+
     for failure in failures:
         print(f"error: floorplan: {failure}", file=sys.stderr)
     return 1 if failures else 0
