@@ -796,6 +796,22 @@ foreach {x x_tap} {0.4 $pwell_x1 19.6 $pwell_x2} {
 pin_rect sum metal4 3.0 65.3 3.6 65.9
 pin_rect fb metal4 1.45 64.35 1.95 64.85
 
+# METAL-5 SUPPLY GRID
+# A row of 1280 strips draws its supplies along 25.6 mm, far more than the met2 bands carry,
+# so each supply also crosses the strip as a 4 um met5 strap, tapped in every strip onto its
+# own met4 line. vss and vdd cross the second stage, vssa the first stage's tail rows, and
+# none crosses the capacitor array's sum and hold plates.
+proc via4 {x y} {
+    rect via4 [expr {$x-0.59}] [expr {$y-0.59}] [expr {$x+0.59}] [expr {$y+0.59}]
+    rect m5 [expr {$x-0.71}] [expr {$y-0.71}] [expr {$x+0.71}] [expr {$y+0.71}]
+}
+array set grid {vss {25.0 29.0 18.65} vdd {30.8 34.8 3.3} vssa {86.0 90.0 6.0}}
+foreach name {vss vdd vssa} {
+    lassign $grid($name) y1 y2 x_tap
+    pin_rect $name metal5 0.0 $y1 20.0 $y2
+    via4 $x_tap [expr {($y1+$y2)/2.0}]
+}
+
 # BAND-LIMITING TRIM
 # Everything above the small capacitors is stretched up by one unit row, and the wires that
 # cross the cut are stretched with it, so every height above 18.7 um in this script ends up
