@@ -306,3 +306,63 @@ paper, and each row's fix landed with the strip of the column pitch.
        under Chold's vssa plates.
      - the tile of three strips through DRC and LVS, with its band-cut fault; the project's own
        row ramp_hold (at most 0.1 mV); the floorplan bench
+   * - 41
+     - Every bench tied vss and vssa to one ideal 0 V, so the deep n-well's isolation of the
+       first stage from the logic's return was never simulated.
+     - medium
+     - The row bench gives vss, vssa and vdd their own paths through the drawn grid to pads
+       every 128 strips, each with 2 nH and 0.1 ohm of bond wire and on-chip decoupling, and
+       returns the rest of the row's currents into them.
+     - row_trip (signoff/column.toml)
+   * - 47
+     - In the tile's extraction one strip's sum coupled 0.597 fF onto its west neighbour's
+       hold: the fb trunk in met3 at x = 1.7 um faced the neighbour's hold trunk at x = 18.3 um
+       across the edge. Both neighbours stepping 900 mV moved the middle strip's signal trip by
+       -1.79, -1.60 and -2.00 mV at tt, ss_cold and ff_hot.
+     - high
+     - A vssa track in met3 lines each side edge beside the fb and hold trunks, mirrored about
+       the strip's axis; the coupling is now 0.013 fF.
+     - tile_crosstalk (signoff/column_tile.toml, at most 0.25 LSB)
+   * - 48
+     - first coupled 12.9 fF onto vssa, mostly through a vssa sheet under the band-limiting
+       units, while hold follows vssa; a row tripping together would kick every hold.
+     - high
+     - The sheet is tied to vdd, and no shield under first, amp, out or the second stage is on
+       vssa. vss and vssa reach the pads apart in the row bench.
+     - vssa_coupling (at most 1 fF) and row_trip
+   * - 49
+     - The floorplan bench found units by name and read only their own cells: a deleted dummy
+       left every figure at 0, and metal beside one unit in the parent was not seen.
+     - medium
+     - The bench fails on a missing dummy and compares each matched unit's surroundings within
+       2 um, mirrored as drawn, on every layer.
+     - floorplan (pair_surroundings, cpix_cramp_surroundings; the pair_dummy_missing fault)
+   * - 50
+     - The layout notes gave sum and hold as 0.53 fF apart, which is their coupling to each
+       other, not the difference of their wiring.
+     - low
+     - The notes give each net's wiring total and the coupling between them apart.
+     - layout/README.md, from the extraction
+   * - 52
+     - noise at ff_hot read 0.440 LSB against 0.6, and the third band-limiting unit that lowered
+       it had been dropped before the arm step moved a cycle later.
+     - medium
+     - The band limit was tried again on the final timing.
+     - noise at ff_hot (goal 0.42 LSB)
+   * - 54
+     - The bands were 0.4 to 1.2 um of metal 2: the ramp band 5.3 kohm over a row of 1280
+       strips and the supply bands 1 to 4 kohm along a row that sinks 5.1 mA.
+     - high
+     - The ramp band is 2.2 um of met4 (547 ohm over the row) between vssa shields in met4, and
+       vdd, vss and vssa each cross the strip as a 4 um met5 strap tapped in every strip, clear
+       of the capacitor array.
+     - floorplan (ramp_band, each band's resistance printed); row_trip (IR drop printed)
+   * - 56
+     - After a column trips its second stage draws its held 1.5 uA into vss and its counter
+       stops, so vss carries a current that depends on the image, while the column line was
+       referred to vss (the floating diffusion, the sink, the tail bias's diode).
+     - high
+     - Every reference of the input is on vssa: the pixel, the sink's sources, Chold, the edge
+       shields, and the bias generator's diodes and their copies. The second stage, the output
+       inverter and the logic return on vss, and the sink's bodies sit on the substrate (vss).
+     - row_trip (a 100, 500 and 900 mV column in a dark row)
