@@ -544,12 +544,11 @@ mcon 18.65 $rail7
 via1 18.65 $rail7
 
 # LONG LINES IN MET4
-# first crosses the pair's gate tracks in met4 over a vssa patch, so that it does not see sum
+# first crosses the pair's gate tracks in met4. A vssa patch under the crossing once kept it
+# off sum, but it put 0.2 fF of first on vssa to save 0.01 fF on sum.
 via3 7.5 53.75
 m4 7.5 53.75 57.0 0.5
 via3 7.5 57.0
-rect m3 7.1 54.4 7.9 56.35
-via2 7.5 $tf(shield2)
 
 # quiet comes down from the replica cascode to the diode M24.
 via3 11.5 $k(3)
@@ -558,8 +557,8 @@ stack24 11.5 $td(quiet)
 
 # BUS BAND AT THE BOTTOM EDGE
 # Lines shared by a row of channels cross the strip and join the neighbour's by abutment.
-array set bus {vss {0.4 1.2} az {1.5 1.9} pd {2.2 2.6} vdd {2.9 3.7} vtail {4.1 4.5} vtailc {4.8 5.2} vssa {5.5 6.3}}
-foreach name {vss az pd vdd vtail vtailc vssa} {
+array set bus {vss {0.4 1.2} az {1.5 1.9} pd {2.2 2.6} vssa {2.9 3.7} vtail {4.1 4.5} vtailc {4.8 5.2} vdd {5.5 6.3}}
+foreach name {vss az pd vssa vtail vtailc vdd} {
     lassign $bus($name) y1 y2
     pin_rect $name metal2 0.0 $y1 20.0 $y2
 }
@@ -597,8 +596,12 @@ rect m3 12.44 12.2 19.3 13.0
 rect m4 [expr {$small_w-2.305}] 11.8 [expr {$small_w+2.305}] 13.4
 rect m4 [expr {$small_e-2.305}] 11.8 [expr {$small_e+2.305}] 13.4
 rect m4 0.7 6.96 1.18 18.24
-stack24 3.3 [bus_y vdd]
-m4 3.3 [bus_y vdd] 7.5
+# vdd's via to met3 sits at the band's lower edge, and its via to met4 below the band, to keep
+# their met3 clear of the units' bottom plates.
+via2 3.3 [expr {[bus_y vdd]-0.35}]
+m3 3.3 4.0 [expr {[bus_y vdd]-0.35}]
+via3 3.3 4.0
+m4 3.3 4.0 7.5
 m4 3.3 17.8 $t45(vdd)
 stack24 3.3 $t45(vdd)
 rect m3 18.4 0.6 18.9 7.0
@@ -624,11 +627,25 @@ foreach x {11.3 13.1} {
 }
 
 # BIAS AND VSSA LINES UP FROM THE BUS BAND IN MET4
-stack24 8.7 [bus_y vssa]
-m4 8.7 [bus_y vssa] 35.3
-m4h 35.0 5.8 8.9
-m4 6.0 35.0 104.3
-foreach y [list $ta(vssa) $tf(shield1) $tf(shield2) $th(vssa) $td(vssa) $tc(vssa) $tb(vssa)] { stack24 6.0 $y }
+# vssa comes up the east side, clear of first's trunk and of out, amp and tie, and ties the
+# p-well's lower tracks and the pair's shields through a met3 riser east of the pair. The
+# line beside the sum spine starts above first's last track.
+# Under the held units it runs in met2 near the east edge, below their vss bottom plates, so
+# that it faces neither the held top plates nor out.
+via1 19.5 [bus_y vssa]
+m1 19.5 [bus_y vssa] 6.7
+via1 19.5 6.7
+m2v 19.5 6.7 21.65
+m2 21.5 17.9 19.5
+stack24 17.9 21.5
+m4 17.9 21.5 37.3
+m4h 37.3 15.7 18.1
+m4 15.9 37.3 48.9
+via3 15.9 $ta(vssa)
+trunk 15.9 [list $ta(vssa) $tf(shield1) $tf(shield2) $th(vssa)]
+foreach y [list $ta(vssa) $tf(shield1) $tf(shield2) $th(vssa)] { m2 $y 15.2 15.93 }
+m4 6.0 [expr {$th(vssa)-0.25}] 104.3
+foreach y [list $th(vssa) $td(vssa) $tc(vssa) $tb(vssa)] { stack24 6.0 $y }
 stack24 9.5 [bus_y vtail]
 m4 9.5 [bus_y vtail] 34.3
 m4h 34.0 9.3 14.3
