@@ -794,26 +794,28 @@ via3 18.65 $vss6
 pin_rect sum metal4 3.0 65.3 3.6 65.9
 pin_rect fb metal4 1.45 64.35 1.95 64.85
 
-# BAND-LIMITING TRIM
-# Everything above the small capacitors is stretched up by one unit row, and the wires that
+# TWO MORE BAND-LIMITING UNITS
+# Everything above the small capacitors is stretched up by two unit rows, and the wires that
 # cross the cut are stretched with it, so every height above 18.7 um in this script ends up
-# 6 um higher in the GDS. The box reaches past both side edges so that nothing is left
-# behind. The trim capacitor sits in the gap on the west, on first's trunk and under the vdd
-# line that reach the unit below it.
-set lift 6.0
+# 12 um higher in the GDS. The box reaches past both side edges so that nothing is left
+# behind. The two units sit in the gap on the west, on first's trunk and under the vdd line
+# that reach the units below them, and are joined to those as they are to each other.
+set lift 12.0
 set cut 18.7
 box -20um ${cut}um 40um ${top}um
 select area
 stretch n ${lift}um
 select clear
 set top [expr {$top + $lift}]
-set trim_cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 3 l 3]
 load comparator
-box 4.9um 21.6um 4.9um 21.6um
-getcell $trim_cell child 0 0
-identify cband_trim
-rect m3 3.0 18.2 7.7 20.3
-rect m2 0.8 18.2 7.4 24.2
+cap_unit cband_c $small_w 21.6 1
+cap_unit cband_d $small_w 27.6 1
+foreach y {18.6 24.6} {
+    rect m3 0.7 [expr {$y-0.4}] 7.56 [expr {$y+0.4}]
+    rect m4 [expr {$small_w-2.305}] [expr {$y-0.8}] [expr {$small_w+2.305}] [expr {$y+0.8}]
+}
+rect m4 0.7 18.24 1.18 30.24
+rect m2 0.8 18.2 7.4 30.2
 
 # OUTPUT
 select top cell

@@ -12,13 +12,12 @@ xchold_a hold vssa sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1
 xchold_b hold vssa sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1
 xchold_c hold vssa sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1
 xchold_d hold vssa sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1
-* Two units on the first stage's output set the comparator's noise bandwidth. Their bottom
-* plates are on first, whose plate capacitance to the substrate adds to the band limit.
+* Four units on the first stage's output set the comparator's noise bandwidth. Their bottom
+* plates are on first, over a vdd sheet that adds to the band limit.
 xcband_a vdd first sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1
 xcband_b vdd first sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1
-* The trim makes up for the wiring that first lost in the strip. A third whole unit cut the
-* noise further but slowed first so far that the reset trip came early at ss_cold (code 403).
-xcband_trim vdd first sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1
+xcband_c vdd first sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1
+xcband_d vdd first sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1
 
 * STAGES
 xfirst sum fb hold first vtail vtailc az_buffered az_bar pd_buffered quiet vdd vssa first_stage
