@@ -352,3 +352,29 @@ transistors by 1 LSB. The sequencer now opens the switches a cycle (20 ns) befor
 down, and the model's comparator runs do the same. With `signoff sim signoff/column.toml model
 --corner ss_cold` the injection then read -4.2 mV, the two delays 279.0 and 279.0 ns and the
 INL 0.055 LSB.
+
+first coupled onto vssa
+-----------------------
+
+The extracted comparator put 12.9 fF of first onto vssa, mostly through the vssa sheet in met2
+under the band-limiting units. hold has most of its capacitance to vssa and follows it, so a
+row tripping together would kick every hold through the vssa grid. The sheet is now on vdd:
+vdd became the top band of the bus band at the bottom edge (vssa moved to vdd's old place), so
+the sheet joins it by touching, and its capacitance to first still adds to the band limit.
+Measured with `signoff sim signoff/column.toml vssa_coupling --corner tt` after each change:
+
+- The sheet on vdd took first onto vssa from 12.86 to 3.00 fF.
+- vssa's met4 feed ran up beside first's trunk at x = 8.7 um and on at x = 6.0 um past the pair.
+  It now comes up the east side, in met2 under the held units' vss bottom plates, and ties the
+  p-well's lower tracks and the pair's shields through a met3 riser east of the pair. The line
+  beside the sum spine starts above first's last track. first then read 1.68 fF. A first try
+  in met4 beside the held top plates put 1.04 fF of held onto vssa, and one in met1 put 0.55
+  fF of out on it.
+- The vssa patch under first's met4 crossing carried 0.20 fF of first and kept only 0.01 fF of
+  first off sum, so it was removed.
+
+The total over first, amp, out, held, held_mid, held_ref and tie reads 2.13 fF against the
+1 fF row. What is left of first (1.68 fF) is its own wiring in the first stage's p-well, which
+is vssa: the pair's drain tracks (0.37 fF for tg(b_first) alone), the trunk across the T row,
+and its crossings of ta(vssa) and the pair's shields (0.48 fF). Bringing it under 1 fF needs
+first's wiring in the p-well redrawn, which is still open.

@@ -557,6 +557,7 @@ stack24 11.5 $td(quiet)
 
 # BUS BAND AT THE BOTTOM EDGE
 # Lines shared by a row of channels cross the strip and join the neighbour's by abutment.
+# vdd is on top, under the band-limiting units' sheet.
 array set bus {vss {0.4 1.2} az {1.5 1.9} pd {2.2 2.6} vssa {2.9 3.7} vtail {4.1 4.5} vtailc {4.8 5.2} vdd {5.5 6.3}}
 foreach name {vss az pd vssa vtail vtailc vdd} {
     lassign $bus($name) y1 y2
@@ -608,8 +609,9 @@ rect m3 18.4 0.6 18.9 7.0
 via2 18.65 [bus_y vss]
 rect m3 18.4 18.2 18.9 19.2
 
-# A vssa sheet in met2 under the band-limiting units shields first from az and pd, and its
-# capacitance to first adds to the band limit.
+# A vdd sheet in met2 under the band-limiting units shields first from az and pd, and its
+# capacitance to first adds to the band limit. It joins the vdd band, the top one of the bus
+# band, by touching it; on vssa it would carry first's swing at the trip onto hold's reference.
 rect m2 0.8 6.0 7.4 18.2
 
 # first from the band-limiting units' bottom plates, held from the held units

@@ -25,8 +25,7 @@ sink run from vdd5 (4.5 to 5.5 V) on g5v0d10v5 devices, the comparator and logic
 The column line and the ramp couple through two matched 100 fF MIM capacitors onto the summing
 node, and a 200 fF MIM capacitor holds the other input at its autozero level, so the comparator
 always trips at that one operating point whatever the signal. Cpix, Cramp and Chold, the
-band-limiting capacitor and the held capacitor are built of equal 50 fF units (the band limit
-with one small trim unit), and Cpix, Cramp and Chold share one centroid. The autozero switches are
+band-limiting capacitor (four units) and the held capacitor are built of equal 50 fF units, and Cpix, Cramp and Chold share one centroid. The autozero switches are
 T-switches whose middle nodes sit at replicas of the levels they guard, so nothing leaks onto sum,
 hold or the second stage's held gate between the two trips, even at 125 C.
 
@@ -92,7 +91,7 @@ LEF check, the tile both DRC decks and LVS, and every planted fault is caught: t
 generator's swapped power-down cut, Cpix drawn as a varactor, the deep n-well left out, a sink
 cascode's gate left off its band, a bus band cut between two strips, the counter's LSB from the
 half-rate bit, and the model's halved ratio, swapped count order and missing parameter file.
-The comparator's strip is 20.0 um by 141.9 um (2838 um2), the sink's 20.0 um by 17.4 um
+The comparator's strip is 20.0 um by 147.9 um (2958 um2), the sink's 20.0 um by 17.4 um
 (348 um2), and the logic is 3659 um2 of sky130hd cells. The crossing corners and a 0.9 V
 full-scale step, run outside CI on earlier commits, are recorded in `doc/crossings.rst`.
 

@@ -2,7 +2,7 @@
 
 `layout/comparator.tcl` draws the comparator of `spice/comparator.spice` (both stages, the
 control buffers, Cpix, Cramp, Chold, the band-limiting capacitor on the first stage's output
-with its trim, and the second stage's held capacitor) in Magic, in a strip exactly 20.00 um wide for the
+and the second stage's held capacitor) in Magic, in a strip exactly 20.00 um wide for the
 channel's 20 um pitch. Every transistor and capacitor is a cell of the PDK's own generators,
 placed one instance per device, and the script draws the wells, taps and wiring itself.
 `make layout` writes `build/layout/comparator.gds` and `build/layout/comparator.lef`, and
@@ -10,7 +10,7 @@ placed one instance per device, and the script draws the wells, taps and wiring 
 
 ![Drawn comparator](../doc/comparator.png)
 
-The strip is 20.0 um by 141.9 um (2838 um2), with its origin at the lower left. Strips are
+The strip is 20.0 um by 147.9 um (2958 um2), with its origin at the lower left. Strips are
 placed side by side by translation, the column sink sits on the top edge and the counter under
 the bottom edge.
 
@@ -20,13 +20,13 @@ From the bottom edge up:
 
 | Height (um) | Contents |
 |---|---|
-| 0 to 6.3 | bus band: vss, az, pd, vdd, vtail, vtailc, vssa |
-| 6.9 to 24.3 | band-limiting units and their trim (west), held units (east), beside the second stage |
-| 25.0 to 35.0 | NMOS of the second stage and the control buffers on the substrate (vss) |
-| 37.0 to 54.3 | PMOS rows in one n-well across the strip (vdd): buffers and second stage, T-switch halves and the first stage's other PMOS, mirror |
-| 53.2 to 108.4 | deep n-well with the first stage's p-well (vssa): T-switch NMOS, input pair, tail cascodes, tail sources |
-| 110.4 to 136.5 | capacitor array |
-| 137.7 to 141.9 | col line, vssa shields, ramp and vss bands |
+| 0 to 6.3 | bus band: vss, az, pd, vssa, vtail, vtailc, vdd |
+| 6.9 to 30.3 | band-limiting units (west), held units (east), beside the second stage |
+| 31.0 to 41.0 | NMOS of the second stage and the control buffers on the substrate (vss) |
+| 43.0 to 60.3 | PMOS rows in one n-well across the strip (vdd): buffers and second stage, T-switch halves and the first stage's other PMOS, mirror |
+| 59.2 to 114.4 | deep n-well with the first stage's p-well (vssa): T-switch NMOS, input pair, tail cascodes, tail sources |
+| 116.4 to 142.5 | capacitor array |
+| 143.7 to 147.9 | col line, vssa shields, ramp and vss bands |
 
 The deep n-well runs from x = 3.2 to 16.8 um, so it keeps the 6.3 um deep n-well spacing to
 the neighbour's. Its n-well ring is closed by the PMOS rows' n-well below and by 1.43 um
@@ -59,17 +59,20 @@ strip's axis (x = 10 um).
 - Met1 runs vertically from the devices, met2 horizontally in the channels between rows, and
   met3 vertically across rows. Met4 carries the long lines: vssa, vtail and vtailc from the
   bus band, quiet, the sum and hold spines from the array, vss from the top band and vdd.
+- vssa comes up from the bus band near the east edge, in met2 under the held units' vss bottom
+  plates, then in met4 east of the second stage's outputs, and ties the p-well's lower tracks
+  and the pair's shields through a met3 riser east of the pair. The met4 vssa line beside the
+  sum spine starts above first's last track, so no vssa line runs beside first's trunk.
 - az_buffered reaches both T-switches by mirrored trunks at x = 3.1 and 16.9 um, outside the
   deep n-well's p-well. fb_mid (hold_mid) lies between each trunk and fb (hold), and a vssa
   track separates the switches' gate track from the pair's gate tracks.
-- first crosses the pair's gate tracks in met4 over a vssa patch. The held capacitors' top
+- first crosses the pair's gate tracks in met4, with no patch under it. The held capacitors' top
   plates reach the second stage's held trunk in met4 over 17 um.
 
 ## Capacitor array
 
-All twelve capacitors are 50 fF units (cap_mim_m3_1, W = L = 5), each its own instance of one
-generated cell. The band-limiting trim (cband_trim, W = L = 3, about 19 fF) is the only other
-capacitor. The array has two columns and four rows, with no dummies:
+All fourteen capacitors are 50 fF units (cap_mim_m3_1, W = L = 5), each its own instance of one
+generated cell. The array has two columns and four rows, with no dummies:
 
 | Row | West | East |
 |---|---|---|
@@ -89,11 +92,12 @@ capacitor. The array has two columns and four rows, with no dummies:
   side to cpix_b and ramp down the east side to cramp_b, each under Chold's sheet.
 - sum's met4 stub below cramp_b is widened east to x = 16.8 um, so that the ramp's stray on
   sum is 0.07 fF above the column's (see the design failures).
-- The band-limiting units have vdd on their top plates and first on their bottom plates, so
-  the plates' own capacitance adds to the band limit. A vssa sheet in met2 under them shields
-  first from the az and pd lines. The held units have held over vss.
-- The trim sits above the upper band-limiting unit, on the same vdd line and first trunk, with
-  the vssa sheet carried under it.
+- The four band-limiting units (cband_a to cband_d) form one column on the west, with vdd on
+  their top plates and first on their bottom plates, so the plates' own capacitance adds to the
+  band limit. A vdd sheet in met2 under them shields first from the az and pd lines and joins
+  the vdd band. The two held units on the east have held over vss.
+- Everything above the lower two rows of units is stretched up by 12 um to make room for the
+  upper two, and the wires that cross the cut are stretched with it.
 
 ## Bands and ports
 
@@ -102,72 +106,60 @@ the next strip's by abutment. The LEF gives each port on its band or at its edge
 
 | Port | Layer | Place (um) |
 |---|---|---|
-| vss | met2 | bands at y = 0.4 to 1.2 and 140.7 to 141.9 (the top edge) |
+| vss | met2 | bands at y = 0.4 to 1.2 and 146.7 to 147.9 (the top edge) |
 | az | met2 | band at y = 1.5 to 1.9 |
 | pd | met2 | band at y = 2.2 to 2.6 |
-| vdd | met2 | band at y = 2.9 to 3.7 |
+| vssa | met2 | bands at y = 2.9 to 3.7, 144.4 to 144.8 and 146.0 to 146.4 |
 | vtail | met2 | band at y = 4.1 to 4.5 |
 | vtailc | met2 | band at y = 4.8 to 5.2 |
-| vssa | met2 | bands at y = 5.5 to 6.3, 138.4 to 138.8 and 140.0 to 140.4 |
-| ramp | met2 | band at y = 139.1 to 139.7, between the top vssa bands |
+| vdd | met2 | band at y = 5.5 to 6.3 |
+| ramp | met2 | band at y = 145.1 to 145.7, between the top vssa bands |
 | col | met3 | top edge, x = 2.7 to 3.3 |
 | out | met1 | bottom edge, x = 15.875 to 16.135 |
-| sum | met4 | sum spine, x = 3.0 to 3.6, y = 71.3 to 71.9 |
-| fb | met4 | beside sum, x = 1.45 to 1.95, y = 70.35 to 70.85 |
+| sum | met4 | sum spine, x = 3.0 to 3.6, y = 77.3 to 77.9 |
+| fb | met4 | beside sum, x = 1.45 to 1.95, y = 76.35 to 76.85 |
 
 fb is 1.05 um from sum, so the column level joins the two with a short met4 strap.
 
 ## Results
 
-`signoff run signoff/comparator.toml -j 2` on 2026-12-23 gave SIGNOFF PASS: DRC in KLayout's
-deck and Magic's, LVS, LEF, the start-up row (336.1 ns at tt, 381.3 ns at ss_cold, 291.3 ns at
-ff_hot, at most 1000 ns) and the no_deep_nwell fault, which LVS catches.
-`signoff run signoff/column_tile.toml -j 2` gave SIGNOFF PASS on three strips of the sink over
-the comparator. The Cpix varactor fault, planted in a patched copy, reads inl = 13.04 LSB at tt
-on the model bench (at most 2).
+`signoff run signoff/comparator.toml` on the drawing of four band-limiting units gave SIGNOFF
+PASS: DRC in KLayout's deck and Magic's, LVS, LEF, the start-up row (382.3 ns at tt, 433.5 ns
+at ss_cold, 332.0 ns at ff_hot, at most 1000 ns) and the no_deep_nwell fault, which LVS
+catches. `signoff run signoff/column_tile.toml --only drc,lvs` passed on three strips of the
+sink over the comparator.
 
 Couplings in the extraction (`signoff extract signoff/comparator.toml`), in fF:
 
-| From | sum | fb | hold |
-|---|---|---|---|
-| az_buffered | 0.050 | 0.393 | 0.498 |
-| ramp | 5.663 | | 0.012 |
-| col | 5.590 | | |
-| first | 0.387 | 0.106 | 0.070 |
+| From | sum | fb | hold | vssa |
+|---|---|---|---|---|
+| az_buffered | 0.050 | 0.393 | 0.458 | |
+| ramp | 5.663 | | 0.012 | |
+| col | 5.590 | | | |
+| first | 0.449 | 0.108 | 0.072 | 1.680 |
 
-sum and hold are 0.53 fF apart. Neither col nor ramp couples onto first or the held gate. first
-carries 39 fF of wiring beside its band-limiting units and trim.
+sum and hold couple 0.53 fF to each other. Neither col nor ramp couples onto first or the held
+gate. first carries 48 fF of wiring, 29 fF of it to vdd beside and under its band-limiting
+units. The vssa_coupling bench reads 2.13 fF onto vssa from first, amp, out and the second
+stage's held, held_mid, held_ref and tie (first 1.680, out 0.290, held 0.060, held_ref 0.046,
+amp 0.044, held_mid 0.004, tie 0), against a 1 fF row that is still open (see the design
+failures).
 
-The column benches were run on 2026-12-23 with the bias generator's 1 uA feed, one bench at
-one corner, with `signoff sim signoff/column.toml BENCH --corner CORNER -j 1`. The comparator
-and the sink are extracted, and the other blocks are schematics.
+The column benches were run with `signoff sim signoff/column.toml BENCH --corner CORNER`. The
+comparator and the sink are extracted, and the other blocks are schematics.
 
 | Bench | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| conversion | code (397 to 403) | 400 | 401 | 399 |
-| conversion | ramp rise between the trips (mV) | 400.02 | 401.39 | 399.24 |
-| conversion | reset trip after the reset count's start (ns, count 1280) | 782 | 633 | 720 |
-| conversion | power_uw (at most 70) | 46.1 | 40.7 | 52.2 |
-| small_step | error_lsb (within 3) | | | -1.03 |
-| release_step | release_step_mv (at most 2) | 0.285 | 0.012 | 0.456 |
+| conversion | code (397 to 403) | 400 | 400 | 399 |
+| conversion | power_uw (at most 70) | 46.0 | 40.5 | 52.2 |
+| release_step | release_step_mv (at most 2) | 0.746 | 0.451 | 0.908 |
 | ramp_hold | ramp_hold_mv (at most 0.1) | 0.033 | 0.027 | 0.040 |
-| noise | noise_lsb (at most 0.6) | 0.349 | 0.291 | 0.440 |
-| stability | phase_margin_deg (at least 60) | 96.0 | | |
-| startup | settle_ns (at most 1000) | 336.1 | | |
-| powerdown | ipd_na (at most 200) | | | 20.95 |
-| model | inl_lsb (at most 2) | | | 0.304 |
+| noise | noise_lsb (at most 0.6) | 0.333 | 0.278 | 0.417 |
+| stability | phase_margin_deg (at least 60) | 95.1 | | |
+| vssa_coupling | vssa_coupling_ff (at most 1) | 2.13 | | |
 
-The ramp's rise between the two trips is read from the conversion bench's waveforms. Before the
-trim and the wider stub the strip read codes of 401 at tt and ss_cold and noise of 0.356, 0.297
-and 0.450 LSB. The floorplan bench reads widths of 20 um, centroid offsets of 0 and no unequal unit.
-
-These runs were made with the ramp armed on the same clock edge as the end of autozero. The
-sequencer now opens the autozero switches a cycle before the arm step (see the design
-failures), and the whole `signoff run signoff/column.toml` on commit 0ff9b3d then read ramp
-rises of 400.02, 399.98 and 399.21 mV, codes of 400, 400 and 399, reset trips 883, 906 and
-810 ns after the count's start, 40.6 uW at ss_cold and 20.98 nA in power-down. The other figures
-of this table read the same to the digits given (the datasheet's results). The crossings were not run
-on this drawing.
+With two units and the trim the strip read noise of 0.349, 0.291 and 0.440 LSB and codes of
+400, 400 and 399. The other benches were not rerun on this drawing.
 
 # Column sink layout
 
@@ -267,7 +259,7 @@ lands on the comparator's top one, and col meets at x = 3.0 um), and joins fb to
 their pins in each strip. It flattens the result without the blocks' own labels and labels each
 shared line once, on the middle strip, with col0 to col2 and out0 to out2 per strip, so that LVS
 matches only if every band joins across both of the middle strip's edges. The tile is 60.0 um
-by 159.3 um.
+by 165.3 um.
 
 `signoff/column_tile.toml` takes it through both DRC decks and LVS against
 `spice/column_tile.spice` (three channels on shared ramp, az, pd, bias, supply and ground lines),
