@@ -378,3 +378,14 @@ The total over first, amp, out, held, held_mid, held_ref and tie reads 2.13 fF a
 is vssa: the pair's drain tracks (0.37 fF for tg(b_first) alone), the trunk across the T row,
 and its crossings of ta(vssa) and the pair's shields (0.48 fF). Bringing it under 1 fF needs
 first's wiring in the p-well redrawn, which is still open.
+
+Band limit widened on the final timing
+--------------------------------------
+
+The third band-limiting unit had been dropped for code 403 at ss_cold while the ramp was
+armed on the same edge that ended autozero. With the arm step a cycle later, the band limit was
+tried again as four whole units in place of two and the trim, in two unit rows stretched in
+above the small capacitors (the strip grows from 141.9 to 147.9 um). With
+`signoff sim signoff/column.toml noise --corner CORNER` the noise read 0.333, 0.278 and 0.417
+LSB at tt, ss_cold and ff_hot (0.349, 0.291 and 0.440 before), and the conversion bench read
+codes of 400, 400 and 399. The start-up bench read 382.3, 433.5 and 332.0 ns.
