@@ -401,3 +401,40 @@ Ramp band too narrow for a row
 The ramp's band is 0.6 um of met2, 4.17 ohm a strip and 5.33 kohm over 1280 strips as the
 floorplan bench reads it, against the 600 ohm that the ramp rows assume. It needs at least
 2.01 um of met4 or 1.24 um of met5. The ramp_band row stays pending until the band is redrawn.
+
+first coupled onto vssa
+-----------------------
+
+The extracted comparator put 12.9 fF of first onto vssa, mostly through the vssa sheet in met2
+under the band-limiting units. hold has most of its capacitance to vssa and follows it, so a
+row tripping together would kick every hold through the vssa grid. The sheet is now on vdd:
+vdd became the top band of the bus band at the bottom edge (vssa moved to vdd's old place), so
+the sheet joins it by touching, and its capacitance to first still adds to the band limit.
+Measured with `signoff sim signoff/column.toml vssa_coupling --corner tt` after each change:
+
+- The sheet on vdd took first onto vssa from 12.86 to 3.00 fF.
+- vssa's met4 feed ran up beside first's trunk at x = 8.7 um and on at x = 6.0 um past the pair.
+  It now comes up the east side, in met2 under the held units' vss bottom plates, and ties the
+  p-well's lower tracks and the pair's shields through a met3 riser east of the pair. The line
+  beside the sum spine starts above first's last track. first then read 1.68 fF. A first try
+  in met4 beside the held top plates put 1.04 fF of held onto vssa, and one in met1 put 0.55
+  fF of out on it.
+- The vssa patch under first's met4 crossing carried 0.20 fF of first and kept only 0.01 fF of
+  first off sum, so it was removed.
+
+The total over first, amp, out, held, held_mid, held_ref and tie reads 2.13 fF against the
+1 fF row. What is left of first (1.68 fF) is its own wiring in the first stage's p-well, which
+is vssa: the pair's drain tracks (0.37 fF for tg(b_first) alone), the trunk across the T row,
+and its crossings of ta(vssa) and the pair's shields (0.48 fF). Bringing it under 1 fF needs
+first's wiring in the p-well redrawn, which is still open.
+
+Band limit widened on the final timing
+--------------------------------------
+
+The third band-limiting unit had been dropped for code 403 at ss_cold while the ramp was
+armed on the same edge that ended autozero. With the arm step a cycle later, the band limit was
+tried again as four whole units in place of two and the trim, in two unit rows stretched in
+above the small capacitors (the strip grows from 141.9 to 147.9 um). With
+`signoff sim signoff/column.toml noise --corner CORNER` the noise read 0.333, 0.278 and 0.417
+LSB at tt, ss_cold and ff_hot (0.349, 0.291 and 0.440 before), and the conversion bench read
+codes of 400, 400 and 399. The start-up bench read 382.3, 433.5 and 332.0 ns.

@@ -544,12 +544,11 @@ mcon 18.65 $rail7
 via1 18.65 $rail7
 
 # LONG LINES IN MET4
-# first crosses the pair's gate tracks in met4 over a vssa patch, so that it does not see sum
+# first crosses the pair's gate tracks in met4. A vssa patch under the crossing once kept it
+# off sum, but it put 0.2 fF of first on vssa to save 0.01 fF on sum.
 via3 7.5 53.75
 m4 7.5 53.75 57.0 0.5
 via3 7.5 57.0
-rect m3 7.1 54.4 7.9 56.35
-via2 7.5 $tf(shield2)
 
 # quiet comes down from the replica cascode to the diode M24.
 via3 11.5 $k(3)
@@ -558,8 +557,9 @@ stack24 11.5 $td(quiet)
 
 # BUS BAND AT THE BOTTOM EDGE
 # Lines shared by a row of channels cross the strip and join the neighbour's by abutment.
-array set bus {vss {0.4 1.2} az {1.5 1.9} pd {2.2 2.6} vdd {2.9 3.7} vtail {4.1 4.5} vtailc {4.8 5.2} vssa {5.5 6.3}}
-foreach name {vss az pd vdd vtail vtailc vssa} {
+# vdd is on top, under the band-limiting units' sheet.
+array set bus {vss {0.4 1.2} az {1.5 1.9} pd {2.2 2.6} vssa {2.9 3.7} vtail {4.1 4.5} vtailc {4.8 5.2} vdd {5.5 6.3}}
+foreach name {vss az pd vssa vtail vtailc vdd} {
     lassign $bus($name) y1 y2
     pin_rect $name metal2 0.0 $y1 20.0 $y2
 }
@@ -597,16 +597,21 @@ rect m3 12.44 12.2 19.3 13.0
 rect m4 [expr {$small_w-2.305}] 11.8 [expr {$small_w+2.305}] 13.4
 rect m4 [expr {$small_e-2.305}] 11.8 [expr {$small_e+2.305}] 13.4
 rect m4 0.7 6.96 1.18 18.24
-stack24 3.3 [bus_y vdd]
-m4 3.3 [bus_y vdd] 7.5
+# vdd's via to met3 sits at the band's lower edge, and its via to met4 below the band, to keep
+# their met3 clear of the units' bottom plates.
+via2 3.3 [expr {[bus_y vdd]-0.35}]
+m3 3.3 4.0 [expr {[bus_y vdd]-0.35}]
+via3 3.3 4.0
+m4 3.3 4.0 7.5
 m4 3.3 17.8 $t45(vdd)
 stack24 3.3 $t45(vdd)
 rect m3 18.4 0.6 18.9 7.0
 via2 18.65 [bus_y vss]
 rect m3 18.4 18.2 18.9 19.2
 
-# A vssa sheet in met2 under the band-limiting units shields first from az and pd, and its
-# capacitance to first adds to the band limit.
+# A vdd sheet in met2 under the band-limiting units shields first from az and pd, and its
+# capacitance to first adds to the band limit. It joins the vdd band, the top one of the bus
+# band, by touching it; on vssa it would carry first's swing at the trip onto hold's reference.
 rect m2 0.8 6.0 7.4 18.2
 
 # first from the band-limiting units' bottom plates, held from the held units
@@ -624,11 +629,25 @@ foreach x {11.3 13.1} {
 }
 
 # BIAS AND VSSA LINES UP FROM THE BUS BAND IN MET4
-stack24 8.7 [bus_y vssa]
-m4 8.7 [bus_y vssa] 35.3
-m4h 35.0 5.8 8.9
-m4 6.0 35.0 104.3
-foreach y [list $ta(vssa) $tf(shield1) $tf(shield2) $th(vssa) $td(vssa) $tc(vssa) $tb(vssa)] { stack24 6.0 $y }
+# vssa comes up the east side, clear of first's trunk and of out, amp and tie, and ties the
+# p-well's lower tracks and the pair's shields through a met3 riser east of the pair. The
+# line beside the sum spine starts above first's last track.
+# Under the held units it runs in met2 near the east edge, below their vss bottom plates, so
+# that it faces neither the held top plates nor out.
+via1 19.5 [bus_y vssa]
+m1 19.5 [bus_y vssa] 6.7
+via1 19.5 6.7
+m2v 19.5 6.7 21.65
+m2 21.5 17.9 19.5
+stack24 17.9 21.5
+m4 17.9 21.5 37.3
+m4h 37.3 15.7 18.1
+m4 15.9 37.3 48.9
+via3 15.9 $ta(vssa)
+trunk 15.9 [list $ta(vssa) $tf(shield1) $tf(shield2) $th(vssa)]
+foreach y [list $ta(vssa) $tf(shield1) $tf(shield2) $th(vssa)] { m2 $y 15.2 15.93 }
+m4 6.0 [expr {$th(vssa)-0.25}] 104.3
+foreach y [list $th(vssa) $td(vssa) $tc(vssa) $tb(vssa)] { stack24 6.0 $y }
 stack24 9.5 [bus_y vtail]
 m4 9.5 [bus_y vtail] 34.3
 m4h 34.0 9.3 14.3
@@ -805,33 +824,36 @@ proc via4 {x y} {
     rect via4 [expr {$x-0.59}] [expr {$y-0.59}] [expr {$x+0.59}] [expr {$y+0.59}]
     rect m5 [expr {$x-0.71}] [expr {$y-0.71}] [expr {$x+0.71}] [expr {$y+0.71}]
 }
-array set grid {vss {25.0 29.0 18.65} vdd {30.8 34.8 3.3} vssa {86.0 90.0 6.0}}
+# vss's tap sits east of its met4 line, clear of the vssa riser at x = 17.9.
+array set grid {vss {25.0 29.0 18.99} vdd {30.8 34.8 3.3} vssa {86.0 90.0 6.0}}
 foreach name {vss vdd vssa} {
     lassign $grid($name) y1 y2 x_tap
     pin_rect $name metal5 0.0 $y1 20.0 $y2
     via4 $x_tap [expr {($y1+$y2)/2.0}]
 }
 
-# BAND-LIMITING TRIM
-# Everything above the small capacitors is stretched up by one unit row, and the wires that
+# TWO MORE BAND-LIMITING UNITS
+# Everything above the small capacitors is stretched up by two unit rows, and the wires that
 # cross the cut are stretched with it, so every height above 18.7 um in this script ends up
-# 6 um higher in the GDS. The box reaches past both side edges so that nothing is left
-# behind. The trim capacitor sits in the gap on the west, on first's trunk and under the vdd
-# line that reach the unit below it.
-set lift 6.0
+# 12 um higher in the GDS. The box reaches past both side edges so that nothing is left
+# behind. The two units sit in the gap on the west, on first's trunk and under the vdd line
+# that reach the units below them, and are joined to those as they are to each other.
+set lift 12.0
 set cut 18.7
 box -20um ${cut}um 40um ${top}um
 select area
 stretch n ${lift}um
 select clear
 set top [expr {$top + $lift}]
-set trim_cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 3 l 3]
 load comparator
-box 4.9um 21.6um 4.9um 21.6um
-getcell $trim_cell child 0 0
-identify cband_trim
-rect m3 3.0 18.2 7.7 20.3
-rect m2 0.8 18.2 7.4 24.2
+cap_unit cband_c $small_w 21.6 1
+cap_unit cband_d $small_w 27.6 1
+foreach y {18.6 24.6} {
+    rect m3 0.7 [expr {$y-0.4}] 7.56 [expr {$y+0.4}]
+    rect m4 [expr {$small_w-2.305}] [expr {$y-0.8}] [expr {$small_w+2.305}] [expr {$y+0.8}]
+}
+rect m4 0.7 18.24 1.18 30.24
+rect m2 0.8 18.2 7.4 30.2
 
 # OUTPUT
 select top cell
