@@ -655,81 +655,88 @@ pin_rect out metal1 15.875 0.0 16.135 0.6
 
 # CAPACITOR ARRAY
 # Cpix and Cramp (top plates on sum) take the top and bottom rows, Chold (hold) the two
-# middle rows, so all three share the array's centre. The sum units' bottom-plate contacts
-# face the side edges and the hold units' face the middle, where they shield the hold lane.
+# middle rows, so all three share the array's centre. The bottom rows are the top rows turned
+# over north to south, so that the array is symmetric about the hold bar and about the axis.
+# The sum units' bottom-plate contacts face the side edges and the hold units' the middle.
 set cap_w 4.86
 set cap_e 15.14
-set r0 108.2
-set r1 114.74
-set r2 121.28
-set r3 127.82
-cap_unit cramp_a $cap_w $r3 1
-cap_unit cpix_a $cap_e $r3 0
-cap_unit chold_a $cap_w $r2 0
-cap_unit chold_b $cap_e $r2 1
-cap_unit chold_c $cap_w $r1 0
-cap_unit chold_d $cap_e $r1 1
-cap_unit cpix_b $cap_w $r0 1
-cap_unit cramp_b $cap_e $r0 0
+set r0 109.0
+set r1 115.54
+set r2 122.08
+set r3 128.62
+set hold_bar [expr {($r1+$r2)/2.0}]
+proc array_unit {name x y orientation} {
+    global cap_cell
+    set dx [expr {$orientation in {h 180} ? -0.73 : 0.73}]
+    box [expr {$x+$dx}]um ${y}um [expr {$x+$dx}]um ${y}um
+    getcell $cap_cell $orientation child 0 0
+    identify $name
+}
+array_unit cramp_a $cap_w $r3 h
+array_unit cpix_a $cap_e $r3 0
+array_unit chold_a $cap_w $r2 0
+array_unit chold_b $cap_e $r2 h
+array_unit chold_c $cap_w $r1 v
+array_unit chold_d $cap_e $r1 180
+array_unit cpix_b $cap_w $r0 180
+array_unit cramp_b $cap_e $r0 v
 
-# Chold's bottom plates: one vssa sheet over the middle rows, reaching down the middle of the
-# bottom row and under the sum lines below the array
+# Chold's bottom plates: one vssa sheet over the middle rows, carried down between the
+# bottom units and over sum's join below the array
 rect m3 0.7 [expr {$r1-2.7}] 19.3 [expr {$r2+2.7}]
-rect m3 8.7 103.6 11.3 [expr {$r1-2.6}]
+rect m3 9.4 103.6 10.6 [expr {$r1-2.6}]
 rect m3 7.5 103.6 12.0 104.3
 via3 8.0 104.0
-m4h 104.0 5.8 8.25
+m4h 104.0 5.8 9.0
 
 # vssa strips between the sum and hold rows' top plates, open only for the hold lane
 rect m4 0.7 [expr {$r2+2.97}] 19.3 [expr {$r2+3.57}]
-rect m4 8.52 [expr {$r2+2.5}] 9.0 [expr {$r2+3.0}]
-rect m4 11.0 [expr {$r2+2.5}] 11.48 [expr {$r2+3.0}]
-rect m4 0.7 [expr {$r1-3.57}] 9.0 [expr {$r1-2.97}]
-rect m4 11.0 [expr {$r1-3.57}] 19.3 [expr {$r1-2.97}]
+rect m4 0.7 [expr {$r1-3.57}] 9.4 [expr {$r1-2.97}]
+rect m4 10.6 [expr {$r1-3.57}] 19.3 [expr {$r1-2.97}]
+foreach x1 {8.52 11.0} {
+    rect m4 $x1 [expr {$r2+2.5}] [expr {$x1+0.48}] [expr {$r3+4.8}]
+    rect m4 $x1 [expr {$r0-4.8}] [expr {$x1+0.48}] [expr {$r1-2.5}]
+}
 
 # Chold's top plates: joined in each column, and across the middle between the contacts
 rect m4 [expr {$cap_w-2.305}] [expr {$r1+2.2}] [expr {$cap_w+2.305}] [expr {$r2-2.2}]
 rect m4 [expr {$cap_e-2.305}] [expr {$r1+2.2}] [expr {$cap_e+2.305}] [expr {$r2-2.2}]
-set hold_bar [expr {($r1+$r2)/2.0}]
 rect m4 7.0 [expr {$hold_bar-0.33}] 13.0 [expr {$hold_bar+0.33}]
 
-# hold lane: down the middle between vssa strips, then east and down to the pair
-rect m4 9.6 102.7 10.4 $hold_bar
-rect m4 8.52 104.8 9.0 [expr {$r1-2.5}]
-rect m4 11.0 104.8 11.48 [expr {$r1-2.5}]
-m4h 103.0 9.6 17.0
+# hold lane: down the middle over the vssa strip, then east and down to the pair
+rect m4 9.7 102.7 10.3 $hold_bar
+m4h 103.0 9.7 17.0
 m4 16.7 $tf(hold) 103.3 0.6
 stack24 16.7 $th(hold)
 stack24 16.7 $tf(hold)
 
-# sum: the top row's plates joined across the middle and brought down under the vssa
-# sheet in met2; the bottom row's plates join it below the array. The met2 runs as far under
-# cramp_b as under cpix_b, and the stub below cramp_b is widened east so that the ramp's stray
-# on sum is 0.07 fF above the column's. That takes 0.4 mV off the ramp's rise between the
-# trips, which the column line's own fall and the first stage's lag at ss_cold push up.
-rect m4 7.0 [expr {$r3-0.5}] 13.0 [expr {$r3+0.5}]
-rect m3 9.4 [expr {$r3-0.5}] 10.6 [expr {$r3+0.5}]
-stack24 10.0 $r3
-m2v 10.0 104.0 $r3
-m2 104.0 3.3 16.7
-stack24 13.3 104.0
-m4 13.3 104.0 [expr {$r0-2.0}] 0.5
-rect m4 13.05 104.5 16.8 [expr {$r0-2.0}]
-stack24 3.3 104.0
-m4 3.3 $tf(sum) [expr {$r0-2.0}] 0.6
+# sum: every unit's plate leaves by a met4 stub away from the hold bar, and the rows are
+# joined in met2 above and below the array and down the middle under the vssa strip.
+set sum_top [expr {$r3+5.0}]
+set sum_bottom 104.0
+foreach x {5.0 15.0} {
+    m4 $x [expr {$r3+2.0}] [expr {$sum_top+0.25}] 0.5
+    stack24 $x $sum_top
+    m4 $x [expr {$sum_bottom-0.25}] [expr {$r0-2.0}] 0.5
+    stack24 $x $sum_bottom
+}
+m2 $sum_top 5.0 15.0
+m2v 10.0 $sum_bottom $sum_top
+m2 $sum_bottom 3.3 15.0
+stack24 3.3 $sum_bottom
+m4 3.3 $tf(sum) $sum_bottom 0.6
 stack24 3.3 $th(sum)
 stack24 3.3 $tf(sum)
 via3 1.7 64.6
 
-# Bottom plates of Cpix (col) and Cramp (ramp) through met2 under the array
+# Bottom plates of Cpix (col) and Cramp (ramp), each left in met2 away from the hold bar
 foreach {x y} [list 1.72 $r3 1.72 $r0 18.28 $r3 18.28 $r0] { via2 $x $y }
 
-# TOP EDGE: COL, VSSA SHIELDS, RAMP AND VSS BANDS
+# TOP EDGE: VSSA SHIELDS, RAMP AND VSS BANDS
 # The ramp band carries a row of 1280 strips, so it is 2.2 um of met4 (547 ohm over the row).
-# vssa shields in met4 keep it from the top row's sum plates below and the vss band above.
-set top 137.1
-set col_y 131.9
-array set top_band {vssa_1 {131.8 132.3} ramp {132.6 134.8} vssa_2 {135.1 135.6} vss {135.9 137.1}}
+# vssa shields in met4 keep it from sum's join below and the vss band above.
+set top 139.5
+array set top_band {vssa_1 {134.2 134.7} ramp {135.0 137.2} vssa_2 {137.5 138.0} vss {138.3 139.5}}
 foreach name {vssa_1 ramp vssa_2} {
     lassign $top_band($name) y1 y2
     pin_rect [lindex [split $name _] 0] metal4 0.0 $y1 20.0 $y2
@@ -737,46 +744,59 @@ foreach name {vssa_1 ramp vssa_2} {
 pin_rect vss metal2 0.0 [lindex $top_band(vss) 0] 20.0 $top
 proc top_y {name} { global top_band; lassign $top_band($name) y1 y2; expr {($y1+$y2)/2.0} }
 
-# col enters at the top in met3, crosses the bands and spreads in met1 above the array.
+# FEEDS PAST THE ARRAY
+# Lines to the bottom row and the vss riser run down the side edges, more than 2 um from every
+# unit. Each layer is used at one edge only, so that the neighbour's lines keep their spacing.
+set west_edge 0.18
+set east_edge 19.83
+set feed_bottom 103.3
+
+# col enters at the top in met3, spreads in met1 under the upper vssa shield, and reaches
+# cpix_b down the west edge in met2.
+set col_y [top_y vssa_2]
 rect m3 2.7 $col_y 3.3 $top
 via2 3.0 $col_y
 via1 3.0 $col_y
 pin_rect col metal3 2.7 [expr {$top-0.6}] 3.3 $top
-rect m1 1.0 [expr {$col_y-0.15}] 18.4 [expr {$col_y+0.15}]
-via1 1.1 $col_y
-m2v 1.1 $r0 $col_y
-m2 $r0 1.1 1.72
+rect m1 0.37 [expr {$col_y-0.15}] 18.41 [expr {$col_y+0.15}]
+via1 0.5 $col_y
+rect m2 0.03 [expr {$col_y-0.15}] 0.7 [expr {$col_y+0.15}]
+m2v $west_edge [expr {$feed_bottom-0.15}] $col_y
+rect m2 0.03 [expr {$feed_bottom-0.15}] 1.87 [expr {$feed_bottom+0.15}]
+m2v 1.72 $feed_bottom $r0
 via1 18.28 $col_y
 m2v 18.28 $r3 $col_y
 
-# ramp drops from its band in met3 and in met2 to the two Cramp units.
-foreach x {1.72 18.9} {
-    m3 $x $col_y [top_y ramp]
-    via2 $x $col_y
-    via3 $x [top_y ramp]
-}
-m2v 1.72 $r3 $col_y
-m2v 18.9 $r0 $col_y
-m2 $r0 18.28 18.9
+# ramp drops from its band to cramp_a in met2 and to cramp_b down the east edge in met1.
+m2v 1.72 $r3 [top_y ramp]
+stack24 1.72 [top_y ramp]
+set ramp_y [top_y ramp]
+stack24 19.0 $ramp_y
+via1 19.0 $ramp_y
+rect m1 18.87 [expr {$ramp_y-0.15}] 19.96 [expr {$ramp_y+0.15}]
+rect m1 [expr {$east_edge-0.13}] [expr {$feed_bottom-0.15}] [expr {$east_edge+0.13}] $ramp_y
+rect m1 18.15 [expr {$feed_bottom-0.15}] 19.96 [expr {$feed_bottom+0.15}]
+via1 18.28 $feed_bottom
+m2v 18.28 $feed_bottom $r0
 
-# vssa shields tied together and to Chold's sheet; a stub at x = 10 meets the sink's vssa.
-stack24 7.98 [top_y vssa_1]
-m3 7.98 [top_y vssa_1] [top_y vssa_2]
-via3 7.98 [top_y vssa_2]
-m2v 7.98 $r2 [top_y vssa_1]
-via2 7.98 $r2
-via3 10.0 [top_y vssa_2]
-m3 10.0 [top_y vssa_2] [expr {$top-0.2}]
-
-# vss from the top band down the east side to the second stage
-m3 17.6 $col_y [top_y vss]
-via2 17.6 $col_y
-via2 17.6 [top_y vss]
-m2v 17.6 103.8 $col_y
-stack24 17.6 103.8
-m4h 103.8 17.35 18.9
+# vss from the top band down the east edge in met3 to the second stage's line
+via2 19.5 [top_y vss]
+rect m3 19.7 103.2 20.0 [expr {[top_y vss]+0.2}]
+rect m3 18.43 103.2 20.0 103.5
+via3 18.65 103.5
 m4 18.65 $vss6 103.8
 via3 18.65 $vss6
+
+# vssa shields tied together, to Chold's sheet down the west edge in met4, and to the sink's
+# vssa by a stub at x = 10
+via3 7.98 [top_y vssa_1]
+m3 7.98 [top_y vssa_1] [top_y vssa_2]
+via3 7.98 [top_y vssa_2]
+rect m4 0.03 [expr {$hold_bar-0.3}] 0.33 [lindex $top_band(vssa_1) 1]
+rect m4 0.03 [expr {$hold_bar-0.3}] 1.25 [expr {$hold_bar+0.3}]
+via3 1.0 $hold_bar
+via3 10.0 [top_y vssa_2]
+m3 10.0 [top_y vssa_2] [expr {$top-0.2}]
 
 # SIDE EDGE SHIELDS
 # fb and hold run their met3 trunks 1.7 um from the west and east edges, so a strip's fb
