@@ -182,9 +182,9 @@ array set ta {mirror_gate 47.75 vssa 48.9 2 49.4 3 49.9 4 50.4}
 set rowtr 50.9
 array set tf {az 53.75 shield1 54.25 hold 54.75 shield2 55.25 sum 55.75}
 set rowpb 56.5
-array set tg {b_first 59.0 b_tail 59.5 b_mirror 60.0 a_mirror 60.5 a_tail 61.0 a_first 61.5}
+array set tg {b_first 59.0 b_mirror 59.5 b_tail 60.0 a_tail 61.0 a_first 61.5 a_mirror 61.5}
 set rowpa 62.0
-array set th {sum 64.85 vssa 65.35 hold 65.85 tail_mid 66.4 tail 66.9}
+array set th {sum 64.85 hold 64.85 vssa 65.35 tail_mid 66.4 tail 66.9}
 set rowc1 67.4
 array set td {gate 72.25 vssa 72.75 tail_mid 73.25 replica_mid 73.75 quiet 74.25 tail 74.75}
 set rowc2 75.25
@@ -446,13 +446,13 @@ foreach name {dummy_pair_bw dummy_pair_be} { short_dummy $name; gate_track $name
 sd_track m1b d $tg(b_first)
 m2 $tg(b_first) 7.5 11.695
 foreach name {m2b m1b} { sd_track $name s $tg(b_tail) }
-m2 $tg(b_tail) 9.0 10.405
+m2 $tg(b_tail) 9.595 10.405
 sd_track m2b d $tg(b_mirror)
 m2 $tg(b_mirror) 8.305 12.5
 sd_track m2a d $tg(a_mirror)
 m2 $tg(a_mirror) 11.695 12.5
 foreach name {m1a m2a} { sd_track $name s $tg(a_tail) }
-m2 $tg(a_tail) 9.0 10.405
+m2 $tg(a_tail) 9.595 10.405
 sd_track m1a d $tg(a_first)
 m2 $tg(a_first) 7.5 8.305
 foreach name {dummy_pair_aw dummy_pair_ae} { short_dummy $name }
@@ -536,7 +536,8 @@ trunk 7.5 [list 57.0 $tg(b_first) $tg(a_first)]
 trunk 12.5 [list $t45(f) $k(mirror) $ta(mirror_gate) $ta(3) $tg(b_mirror) $tg(a_mirror)] ;# mirror
 trunk 11.5 [list $t45(e) $k(3)] ;# quiet
 trunk 9.2 [list $t45(vdd) $k(vdd)] ;# vdd
-trunk 9.0 [list $tg(b_tail) $tg(a_tail) $th(tail) $td(tail)] ;# tail
+trunk 10.0 [list $tg(b_tail) $tg(a_tail) $th(tail)] ;# tail
+trunk 9.0 [list $th(tail) $td(tail)]
 trunk 12.9 [list $th(tail_mid) $td(tail_mid) $tc(tail_mid) $tb(tail_mid)] ;# tail_mid
 trunk 10.6 [list $td(replica_mid) $tb(replica_mid)] ;# replica_mid
 trunk 18.65 [list $rail7 $vss6] ;# vss
@@ -551,10 +552,13 @@ via3 7.5 57.0
 rect m3 7.1 54.4 7.9 56.35
 via2 7.5 $tf(shield2)
 
-# quiet comes down from the replica cascode to the diode M24.
+# quiet comes down from the replica cascode to the diode M24. A stub of it at x = 8.5 stands
+# for its image over pair row a.
 via3 11.5 $k(3)
 m4 11.5 $k(3) $td(quiet)
 stack24 11.5 $td(quiet)
+m4h 58.0 8.3 11.7
+m4 8.5 57.7 66.3
 
 # BUS BAND AT THE BOTTOM EDGE
 # Lines shared by a row of channels cross the strip and join the neighbour's by abutment.
