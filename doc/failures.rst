@@ -392,8 +392,69 @@ In Cpix and Cramp:
   widened east to 16.8 um, and Chold's met3 tail (x = 7.5 to 12.0 um) with its via3 at 8.0 um
   and the vss riser's via stack and met4 jog at 17.6 um have no mirror image.
 
-The pair_surroundings and cpix_cramp_surroundings rows stay pending until the pair and the array
-are redrawn.
+The array was redrawn (next entry). The pair_surroundings row stays pending (the entry after).
+
+Capacitor array redrawn for equal surroundings
+----------------------------------------------
+
+The bottom row is now the top row turned over north to south (cpix_b at 180 degrees, cramp_b
+flipped), so the array is symmetric about the hold bar and about x = 10 um. Every Cpix and
+Cramp unit has its bottom-plate via2 at x = 1.72 or 18.28 um with a met2 stub leaving away from
+the hold bar, and a met4 stub from its top plate at x = 5.0 or 15.0 um, also away from the hold
+bar. sum's rows are joined in met2 above and below the array and down the middle under a vssa
+met3 strip that shields it from the hold lane. col and the vssa tie run down the west edge (met2
+and met4), ramp and the vss riser down the east edge (met1 and met3), each more than 2 um from
+every unit's plate. Each layer is used at one edge only, so a neighbour's lines keep their
+spacing. The array moved up 0.8 um to clear the ends of the vssa and vss met4 lines, and the top
+edge moved up 2.4 um with its bands in the same order, so the comparator is 145.5 um tall in the
+GDS (143.1 before).
+
+Two failures were met on the way:
+
+- The vss riser was first drawn 0.27 um wide at x = 19.68 um. DRC failed met3.1 and met3.3d,
+  because metal 3 needs 0.4 um from the unit plates, which are wider than 3 um. It is now
+  0.3 um wide from x = 19.7 um to the edge.
+- Without the vssa met4 lines beside the hold lane, the extracted sum to hold coupling rose
+  from 0.525 to 0.753 fF. The lines at x = 8.52 and 11.0 um now run past the bottom row and,
+  as their image, past the top row, and the coupling reads 0.382 fF.
+
+With `signoff extract signoff/comparator.toml`, the wiring capacitances read:
+
+| Net pair or net | Before (fF) | After (fF) |
+|---|---|---|
+| ramp to sum | 5.636 | 5.669 |
+| col to sum | 5.565 | 5.642 |
+| ramp to sum less col to sum | 0.071 | 0.027 |
+| sum to hold | 0.525 | 0.389 |
+| sum, all wiring | 29.12 | 30.53 |
+| hold, all wiring | 38.90 | 38.16 |
+
+The after column includes pair row a's rework. The code at 400 mV is unchanged (400, 400 and
+399 at tt, ss_cold and ff_hot).
+
+Pair surroundings out of reach at the present row spacing
+---------------------------------------------------------
+
+Row a's surroundings are now symmetric about x = 10 um. Its drains (first and mirror) and its
+gates (sum and hold) reach tracks at one height, split at the axis. The tail riser is on the
+axis, and a stub of quiet at x = 8.5 um stands for the image of quiet's line at 11.5 um. m1a and
+m2a then match, and 2 of the 4 halves differ.
+
+Row b can't be made the image of row a with the rows as placed. The windows of the two rows
+overlap between them (y = 66.0 to 66.5 um in the GDS), so the whole block from x = 6.45 to
+13.55 um and y = 60.5 to 72.0 um would have to be symmetric in both axes. In that block, a via
+at a drain track in one row forces one at the same place in the other. first joins m1a (west,
+row a) to m1b (east, row b), and mirror joins m2a (east) to m2b (west), so a via pattern that is
+symmetric in both axes shorts first to mirror. Each crossing of first, mirror, sum and hold from
+one half to the other must therefore lie outside the block. There is no room for it beside the
+block. West of x = 6.45 um, the vssa met4 line at x = 6.0 um and its stacks on the shield
+tracks, and sum's met4 line at 3.3 um, leave no place for a first riser that is not within
+0.5 um of sum.
+
+A crossing band between the rows, clear of both windows, needs about 2 um more between them.
+The crossings of sum and hold below row b need about 2 um more below it. That is about 4 um for
+the pair, which moves the cascode and tail rows (and the stacks on the vssa line at x = 6.0 um)
+up with it.
 
 Ramp band too narrow for a row
 ------------------------------
