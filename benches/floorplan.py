@@ -226,8 +226,10 @@ def measure(name, block, lines=None):
     members = {group: group_members(instances, patterns, name, group)
                for group, patterns in block["groups"].items()}
     missing = [dummy for dummy in block.get("dummies", []) if dummy not in instances]
-    if missing:
-        raise FloorplanError(f"{name}: no dummy {', '.join(missing)}")
+    if "dummies" in block:
+        figures[f"{name}_missing_dummies"] = len(missing)
+    if missing and lines is not None:
+        lines.append(f"{name}: no dummy {', '.join(missing)}")
     unequal = 0
     for kind, (groups, kind_body) in block["kinds"].items():
         centres = {}

@@ -165,11 +165,14 @@ def surround_figures(block):
             figures["comparator_chold_surround_differing"])
 
 
-def test_missing_dummy_fails_naming_it(tmp_path):
-    assert surround_figures(spaced_block(tmp_path / "all.gds")) == (0, 0, 0)
+def test_missing_dummy_is_counted_and_named(tmp_path):
+    complete = spaced_block(tmp_path / "all.gds")
+    assert surround_figures(complete) == (0, 0, 0)
+    assert measure("comparator", complete)["comparator_missing_dummies"] == 0
+    lines = []
     block = spaced_block(tmp_path / "no_east.gds", dummies={"dummy_w": (90, 10)})
-    with pytest.raises(FloorplanError, match="no dummy dummy_e"):
-        measure("comparator", block)
+    assert measure("comparator", block, lines)["comparator_missing_dummies"] == 1
+    assert "comparator: no dummy dummy_e" in lines
 
 
 def test_metal_beside_one_unit_in_the_parent_differs(tmp_path):
