@@ -58,11 +58,17 @@ def full_logic(text):
     return text.replace(BENCH_LOGIC, FULL_LOGIC)
 
 
-def write_deck(corner, name, stimulus, charge_fc, light_at, stop, probes=(), full_count=False):
+def write_deck(corner, name, stimulus, charge_fc, light_at, stop, probes=(), full_count=False,
+               supplies=None, edit_logic=None):
+    """supplies is a deck to include in place of the bench's ideal supplies and column, and
+    edit_logic a function applied to the logic deck's text."""
     logic = (ROOT / "benches" / "column_logic.spice").read_text().replace("$ROOT", str(ROOT))
     if full_count:
         logic = full_logic(logic)
+    if edit_logic:
+        logic = edit_logic(logic)
     (corner.directory / "column_logic.spice").write_text(logic)
+    supplies = supplies or ROOT / "benches" / "column_supplies.spice"
     waves = f"{name}.txt"
     names = " ".join(WAVE_NAMES + list(probes))
     deck = f"""Whole column, {name}
@@ -70,7 +76,7 @@ def write_deck(corner, name, stimulus, charge_fc, light_at, stop, probes=(), ful
 .include {corner.netlist}
 .include {ROOT}/spice/column.spice
 .param charge_fc={charge_fc:.6f} t_light={light_at:.4e}
-.include {ROOT}/benches/column_supplies.spice
+.include {supplies}
 .include column_logic.spice
 {stimulus}
 .save {names}
@@ -100,8 +106,10 @@ def run_ngspice(deck):
                            + "; ".join(errors[:3]))
 
 
-def simulate(corner, name, stimulus, charge_fc, light_at, stop, probes=(), full_count=False):
-    deck, waves = write_deck(corner, name, stimulus, charge_fc, light_at, stop, probes, full_count)
+def simulate(corner, name, stimulus, charge_fc, light_at, stop, probes=(), full_count=False,
+             supplies=None, edit_logic=None):
+    deck, waves = write_deck(corner, name, stimulus, charge_fc, light_at, stop, probes, full_count,
+                             supplies, edit_logic)
     run_ngspice(deck)
     return read_waves(waves, WAVE_NAMES + list(probes))
 
@@ -172,11 +180,12 @@ def settle_step(run, tried, target, tolerance=STEP_TOLERANCE_MV, limit=3):
 
 
 def set_step(corner, name, stimulus, light_at, partial_stop, full_stop, first_fc, row_after,
-             probes=(), target=STEP_TARGET_MV, full_count=False):
+             probes=(), target=STEP_TARGET_MV, full_count=False, through="end"):
     """Search the charge on runs that end after the hold step, then run the whole read.
 
     Returns the full run's waveforms, its row times, the charge and the runs made. probes are
-    further vectors saved in the full run; full_count runs the full build of the logic.
+    further vectors saved in the full run; full_count runs the full build of the logic, and
+    through is the last row edge that the full run must reach (see row_times).
     """
     def partial_step(charge_fc):
         return partial_step_mv(corner, f"{name}_search", stimulus, charge_fc, light_at,
@@ -184,7 +193,7 @@ def set_step(corner, name, stimulus, light_at, partial_stop, full_stop, first_fc
 
     def full_run(charge_fc):
         waves = simulate(corner, name, stimulus, charge_fc, light_at, full_stop, probes, full_count)
-        times = row_times(waves, corner.vdd, row_after)
+        times = row_times(waves, corner.vdd, row_after, through=through)
         return column_step_mv(waves, times), (waves, times)
 
     _, _, tried = search_charge(partial_step, first_fc, target=target)
