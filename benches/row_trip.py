@@ -1,15 +1,18 @@
-"""A 100, 500 and 900 mV column in a dark row, grounds split through the drawn grid, against ideal grounds."""
+"""Columns in a dark row on grounds split through the drawn grid, against ideal grounds."""
 
 import re
+import sys
 
 import numpy as np
 
-from column_measure import MeasureError, row_times, value_at
+from column_measure import MeasureError, average, row_times, value_at
 from column_run import ROOT, Corner, main, report, set_step, simulate
 from conversion import CYCLE, HOLD_END, LIGHT, START, STIMULUS
 
 STEPS_MV = (100.0, 500.0, 900.0)
-FIRST_CHARGE_FC = {100.0: 4.0, 500.0: 20.0, 900.0: 36.0}
+# The first search starts from the conversion bench's 16 fC for 400 mV, and each later one from
+# the charge per mV that the step before it found.
+FIRST_FC_PER_MV = 0.04
 
 # Every run stops after the signal trip. The full build of the logic is used throughout because
 # the bench build's 576-code signal count ends before a 500 mV trip, and it costs nothing here.
@@ -102,8 +105,8 @@ def other_pads_columns(columns, row=ROW_COLUMNS):
     return other
 
 
-def section_ohms(net, sections=SECTIONS, pitch=PAD_PITCH, strips=None):
-    return (strips or STRIP_OHMS)[net] * pitch / sections
+def section_ohms(net, sections=SECTIONS, pitch=PAD_PITCH, resistances=None):
+    return (resistances or STRIP_OHMS)[net] * pitch / sections
 
 
 # DECK
@@ -187,8 +190,9 @@ def split_supplies(supplies, ports):
     return lines + neighbour
 
 
-def grid_cards(vdd, strips=None, sections=SECTIONS, pitch=PAD_PITCH):
+def grid_cards(vdd, resistances=None, sections=SECTIONS, pitch=PAD_PITCH):
     columns = node_columns(sections, pitch)
+    other = other_pads_columns(columns)
     lines = []
     for net in NETS:
         lines.append(f"* {net.upper()} GRID")
@@ -197,14 +201,14 @@ def grid_cards(vdd, strips=None, sections=SECTIONS, pitch=PAD_PITCH):
             lines.append(f"r{net}_bond_{pad} {net}_bond_{pad} {net}_grid{node} {BOND_OHMS:g}")
         for node in range(sections):
             lines.append(f"r{net}_grid{node} {net}_grid{node} {net}_grid{node + 1} "
-                         f"{section_ohms(net, sections, pitch, strips):.6g}")
+                         f"{section_ohms(net, sections, pitch, resistances):.6g}")
 
     lines.append("* DECOUPLING AT THE PADS")
     for ground in ("vss", "vssa"):
         for node in (0, sections):
             lines.append(f"c{ground}_decap{node} vdd_grid{node} {ground}_grid{node} {DECAP_FARAD:g}")
 
-    lines.append("* REST OF THE ROW")
+    lines.append(f"* REST OF THE ROW, {other} MORE COLUMNS ON THE OTHER PADS")
     for net in NETS:
         for node, gain in enumerate(mirror_gains(columns)):
             if gain:
@@ -268,15 +272,21 @@ def window(waves, start, stop):
 
 def grid_figures(waves, times):
     """Mean drop from the pads to the middle from select to the signal trip, and the peak
-    excursion of each net at the middle from its board level over the two counts."""
+    excursion of each net at the middle from its board level inside the two counts.
+
+    The hold step between the counts is left out: the column's own row driver, which the dark
+    neighbour's copies scale to a row's worth, switches tx there.
+    """
     middle = SECTIONS // 2
-    read = window(waves, times["select"], times["signal_trip"])
-    counts = window(waves, times["reset_count"], times["signal_trip"])
+    time = waves["time"]
+    counts = (window(waves, times["reset_count"], times["hold"])
+              | window(waves, times["signal_count"], times["signal_trip"]))
     figures = {}
     for net in NETS:
         tap, pad = waves[f"v({net}_grid{middle})"], waves[f"v({net}_grid0)"]
         sign = -1.0 if net == "vdd" else 1.0
-        figures[f"ir_drop_{net}_mv"] = 1e3 * sign * float(np.mean((tap - pad)[read]))
+        figures[f"ir_drop_{net}_mv"] = 1e3 * sign * average(time, tap - pad, times["select"],
+                                                            times["signal_trip"])
         board = waves["v(vdd)"] if net == "vdd" else 0.0
         figures[f"bounce_{net}_mv"] = 1e3 * float(np.max(np.abs((tap - board)[counts])))
     return figures
@@ -292,14 +302,16 @@ def row_trip():
     corner = Corner()
     supplies = write_split_supplies(corner)
     differences, bounces = {}, []
+    charge_per_mv = FIRST_FC_PER_MV
     for step in STEPS_MV:
         label = f"{step:.0f}"
         stop = HOLD_END + (step + TRIP_MARGIN_CODES) * CODE
         waves, times, charge, tried = set_step(
             corner, f"ideal_{label}", STIMULUS, LIGHT, partial_stop=SEARCH_STOP, full_stop=stop,
-            first_fc=FIRST_CHARGE_FC[step], row_after=START, target=step, full_count=True,
+            first_fc=charge_per_mv * step, row_after=START, target=step, full_count=True,
             through="signal_trip")
         ideal = analog_code_mv(waves, times)
+        charge_per_mv = charge / tried[-1][1]
 
         split = simulate(corner, f"split_{label}", STIMULUS, charge, LIGHT, stop,
                          probes=GRID_PROBES, full_count=True, supplies=supplies,
@@ -307,8 +319,8 @@ def row_trip():
         split_times = row_times(split, corner.vdd, START, through="signal_trip")
         code = analog_code_mv(split, split_times, ground=f"v({RAMP_RETURN})")
         differences[f"difference_{label}_lsb"] = code - ideal
-        print(f"{label} mV: {charge:.4f} fC, step {tried[-1][1]:.2f} mV, analog code "
-              f"{ideal:.3f} ideal, {code:.3f} split")
+        print(f"{label} mV: {charge:.4f} fC after {len(tried)} runs, step {tried[-1][1]:.2f} mV, "
+              f"analog code {ideal:.3f} ideal, {code:.3f} split", file=sys.stderr)
         bounces.append(grid_figures(split, split_times))
 
     figures = {"difference_lsb": largest_difference(differences), **differences}

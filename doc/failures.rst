@@ -352,3 +352,22 @@ transistors by 1 LSB. The sequencer now opens the switches a cycle (20 ns) befor
 down, and the model's comparator runs do the same. With `signoff sim signoff/column.toml model
 --corner ss_cold` the injection then read -4.2 mV, the two delays 279.0 and 279.0 ns and the
 INL 0.055 LSB.
+
+Column line on the counters' ground
+-----------------------------------
+
+The row_trip bench converts a 100, 500 and 900 mV column in a dark row with vdd, vss and vssa
+each fed through the drawn grid (metal-2 bands and a 4 um metal-5 grid a net, pads every 128
+strips, the column midway) and 2 nH and 0.1 ohm bond wires, the rest of the row standing in as a
+dark neighbour's currents scaled by the columns on each ladder node. The counters of the row
+draw about 270 mA from vdd into vss while they count, taken from the flow's power report, so vss
+at the column sits about 58 mV up until the dark row's reset trip and is back to about 3 mV by
+the signal trip of every column that trips later. The column line is still referred to vss
+through the floating diffusion's capacitor and the sink and follows it, so the reset trip comes
+about 70 codes early while the signal trip does not move. With `signoff sim signoff/column.toml
+row_trip` the analog code read 71.25, 68.75 and 67.99 LSB high against ideal grounds at tt,
+ss_cold and ff_hot, the 100 mV column the worst and the 900 mV column within 2 LSB of it. The
+split runs repeated at tt with the counters' current left out read -0.87 LSB at 100 mV
+and -1.49 LSB at 900 mV, the part that the second stages' change of state gives. The fix is the
+move of the pixel's and the sink's returns and the tail bias to vssa, with the second stage and
+the logic left on vss, and row_trip stays in the pending list until it is made.

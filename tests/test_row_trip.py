@@ -4,9 +4,9 @@ import numpy as np
 import pytest
 
 from column_measure import MeasureError
-from row_trip import (ROW_COLUMNS, analog_code_mv, counter_gains, grid_cards, largest_difference,
-                      mirror_gains, node_columns, other_pads_columns, ramp_on_pad, section_ohms,
-                      split_supplies, strip_ohms, subckt_ports)
+from row_trip import (ROW_COLUMNS, analog_code_mv, counter_gains, grid_cards, grid_figures,
+                      largest_difference, mirror_gains, node_columns, other_pads_columns,
+                      ramp_on_pad, section_ohms, split_supplies, strip_ohms, subckt_ports)
 
 COLUMN = """* a column
 .subckt column ramp ibias pd az rst tx sel photodiode col out vdd vdd5 vss
@@ -63,7 +63,7 @@ def test_lumped_ladder_drop_matches_a_uniform_band():
     # splits between both halves. A uniform band from a pad to the middle drops r I n^2 / 2.
     strips, sections, per_column = 128, 8, 1.0
     columns = node_columns(sections, strips)
-    ohms = section_ohms("vss", sections, strips, strips={"vss": 1.0})
+    ohms = section_ohms("vss", sections, strips, resistances={"vss": 1.0})
     half = sections // 2
     drop = sum(ohms * per_column * (sum(columns[node:half]) + columns[half] / 2)
                for node in range(1, half + 1))
@@ -71,7 +71,7 @@ def test_lumped_ladder_drop_matches_a_uniform_band():
 
 
 def test_grid_deck_joins_pads_ladder_and_row():
-    lines = grid_cards(1.8, strips={"vdd": 1.0, "vss": 2.0, "vssa": 3.0}, sections=2, pitch=8)
+    lines = grid_cards(1.8, resistances={"vdd": 1.0, "vss": 2.0, "vssa": 3.0}, sections=2, pitch=8)
     text = "\n".join(lines)
     assert "rvss_grid0 vss_grid0 vss_grid1 8" in text
     assert "lvssa_bond_b vssa vssa_bond_b 2e-09" in text
@@ -140,3 +140,23 @@ def test_figure_is_the_largest_difference_in_magnitude():
     assert largest_difference({"a": 0.1, "b": -0.4, "c": 0.3}) == pytest.approx(0.4)
     with pytest.raises(MeasureError):
         largest_difference({})
+
+
+def test_bounce_is_read_inside_the_counts_only():
+    time = np.linspace(0, 10e-6, 10001)
+    times = {"select": 1e-6, "reset_count": 2e-6, "hold": 4e-6, "signal_count": 5e-6,
+             "signal_trip": 8e-6}
+    flat = np.zeros_like(time)
+    waves = {"time": time, "v(vdd)": flat + 1.8}
+    for net, level in (("vdd", 1.8), ("vss", 0.0), ("vssa", 0.0)):
+        waves[f"v({net}_grid0)"] = flat + level
+        waves[f"v({net}_grid4)"] = flat + level
+    waves["v(vss_grid4)"] = 2e-3 + 8e-3 * ((time > 3e-6) & (time < 3.1e-6))  # in the reset count
+    waves["v(vssa_grid4)"] = 1e-3 + 0.2 * ((time > 4.5e-6) & (time < 4.6e-6))  # in the hold step
+    waves["v(vdd_grid4)"] = 1.8 - 5e-3 * (time > 1e-6)
+    figures = grid_figures(waves, times)
+    assert figures["bounce_vss_mv"] == pytest.approx(10.0)
+    assert figures["bounce_vssa_mv"] == pytest.approx(1.0)
+    assert figures["bounce_vdd_mv"] == pytest.approx(5.0)
+    assert figures["ir_drop_vdd_mv"] == pytest.approx(5.0, rel=1e-3)
+    assert figures["ir_drop_vss_mv"] == pytest.approx(2.0 + 8.0 * 0.1 / 7.0, rel=1e-2)
