@@ -181,22 +181,24 @@ set nwell_top 48.3
 array set ta {mirror_gate 47.75 vssa 48.9 2 49.4 3 49.9 4 50.4}
 set rowtr 50.9
 array set tf {az 53.75 shield1 54.25 hold 54.75 shield2 55.25 sum 55.75}
-set rowpb 56.5
-array set tg {b_first 59.0 b_mirror 59.5 b_tail 60.0 a_tail 61.0 a_first 61.5 a_mirror 61.5}
-set rowpa 62.0
-array set th {sum 64.85 hold 64.85 vssa 65.35 tail_mid 66.4 tail 66.9}
-set rowc1 67.4
-array set td {gate 72.25 vssa 72.75 tail_mid 73.25 replica_mid 73.75 quiet 74.25 tail 74.75}
-set rowc2 75.25
-array set tc {gate 80.1 vssa 80.6 tail_mid 81.1}
-set rowt1 81.6
-array set tb {gate 90.45 vssa 90.95 tail_mid 91.45 replica_mid 91.95}
-set rowt2 92.45
-set tp_gate 101.3
+array set tg {vssa 56.5 gate 57.0}
+set rowpb 57.85
+array set band {mirror_b 62.25 tail 62.75 first 63.25 mirror_a 63.85}
+set rowpa 66.25
+array set th {sum 69.1 hold 69.1 vssa 69.6 tail_mid 70.65 tail 71.15}
+set rowc1 71.65
+array set td {gate 76.5 vssa 77.0 tail_mid 77.5 replica_mid 78.0 quiet 78.5 tail 79.0}
+set rowc2 79.5
+array set tc {gate 84.35 vssa 84.85 tail_mid 85.35}
+set rowt1 85.85
+array set tb {gate 94.7 vssa 95.2 tail_mid 95.7 replica_mid 96.2}
+set rowt2 96.7
+set tp_gate 105.55
 set dnw_x1 3.2
 set dnw_x2 16.8
 set dnw_bottom 47.2
-set dnw_top 102.4
+set dnw_top 106.65
+set rise 4.25 ;# array and top edge raised with the first stage
 set pwell_x1 4.6
 set pwell_x2 15.4
 
@@ -257,14 +259,15 @@ device m18 nfet_01v8_lvt 2 0.15 1 14.8 $rowtr top
 
 # INPUT PAIR, CROSS-COUPLED IN TWO ROWS BETWEEN DUMMIES
 # Row b has its gates below, so that the pair's drains and sources of both rows share the
-# channel between them.
+# channel between them. The drains face each other and the sources face the dummies, which
+# are on vssa.
 device dummy_pair_bw nfet_01v8_lvt 2 1 1 6.85 $rowpb bottom
-device m2b nfet_01v8_lvt 2 1 1 8.95 $rowpb bottom
-device m1b nfet_01v8_lvt 2 1 1 11.05 $rowpb bottom 1
+device m2b nfet_01v8_lvt 2 1 1 8.95 $rowpb bottom 1
+device m1b nfet_01v8_lvt 2 1 1 11.05 $rowpb bottom
 device dummy_pair_be nfet_01v8_lvt 2 1 1 13.15 $rowpb bottom 1
 device dummy_pair_aw nfet_01v8_lvt 2 1 1 6.85 $rowpa top
-device m1a nfet_01v8_lvt 2 1 1 8.95 $rowpa top
-device m2a nfet_01v8_lvt 2 1 1 11.05 $rowpa top 1
+device m1a nfet_01v8_lvt 2 1 1 8.95 $rowpa top 1
+device m2a nfet_01v8_lvt 2 1 1 11.05 $rowpa top
 device dummy_pair_ae nfet_01v8_lvt 2 1 1 13.15 $rowpa top 1
 
 # TAIL CASCODES AND SOURCES, TWO ROWS EACH
@@ -291,6 +294,10 @@ rect nwell 0.0 $nwell_bottom 20.0 $nwell_top
 rect nwell [expr {$dnw_x1-0.4}] $nwell_top [expr {$dnw_x1+1.03}] [expr {$dnw_top+0.4}]
 rect nwell [expr {$dnw_x2-1.03}] $nwell_top [expr {$dnw_x2+0.4}] [expr {$dnw_top+0.4}]
 rect nwell [expr {$dnw_x1-0.4}] [expr {$dnw_top-1.03}] [expr {$dnw_x2+0.4}] [expr {$dnw_top+0.4}]
+# An n-well band between the pair rows, on vdd through the ring, keeps the drains and first's
+# crossing off the p-well, which is vssa. It splits the p-well in two, and each part has its
+# own taps. It lies within the pair's surroundings, so it is symmetric about both axes.
+rect nwell [expr {$dnw_x1-0.4}] [expr {$rowpb+2.5}] [expr {$dnw_x2+0.4}] [expr {$rowpa-0.5}]
 
 # SUPPLY TRACKS OVER TAPS
 # vss: the row-7 tap and a track under row 6; vdd: one track under row 4b and one under row 4;
@@ -300,7 +307,7 @@ supply_track p 0.9 19.1 $vss6 18.65
 supply_track n 0.9 19.1 $t45(vdd) {0.95 9.2}
 supply_track n 0.9 19.1 $k(vdd) 9.2
 supply_track p $pwell_x1 $pwell_x2 $ta(vssa)
-foreach y [list $th(vssa) $td(vssa)] { supply_track p $pwell_x1 $pwell_x2 $y 6.0 }
+foreach y [list $tg(vssa) $th(vssa) $td(vssa)] { supply_track p $pwell_x1 $pwell_x2 $y 6.0 }
 foreach y [list $tc(vssa) $tb(vssa)] { supply_track p $pwell_x1 $pwell_x2 $y }
 
 # ROW 7
@@ -419,10 +426,8 @@ sd_track m22 d $ta(2)
 m2 $ta(2) 6.8 9.605
 sd_track m18 s $ta(2)
 m2 $ta(2) 15.02 18.3
-sd_track m11 d $ta(3)
-m2 $ta(3) 6.62 7.5
 sd_track m16 d $ta(3)
-m2 $ta(3) 12.5 13.38
+m2 $ta(3) 13.38 13.9
 foreach {name term} {m13 d m11 s} { sd_track $name $term $ta(4) }
 m2 $ta(4) 2.4 6.18
 foreach {name term} {m16 s m18 d} { sd_track $name $term $ta(4) }
@@ -436,25 +441,43 @@ m2 $tf(az) 13.6 16.9
 gate_track m22 $tf(az)
 m2 $tf(az) 8.4 10.0
 foreach y [list $tf(shield1) $tf(shield2)] { m2 $y $pwell_x1 $pwell_x2 }
-gate_track m2b $tf(hold)
-m2 $tf(hold) 8.95 16.7
-gate_track m1b $tf(sum)
-m2 $tf(sum) 3.3 11.05
-foreach name {dummy_pair_bw dummy_pair_be} { short_dummy $name; gate_track $name $tf(shield2) }
+m2 $tf(hold) 4.5 16.7
+m2 $tf(sum) 3.3 15.1
+
+# BELOW PAIR ROW B: THE IMAGE OF ROW A'S GATES AND VSSA TRACK
+# Row b is row a turned over north to south, and so is all that lies within 2 um of its
+# gates. Its gates leave on split tracks at one height, hold west and sum east, and cross to
+# their own sides on the tracks above the T row, clear of the pair.
+gate_track m2b $tg(gate)
+m2 $tg(gate) 4.5 8.95
+gate_track m1b $tg(gate)
+m2 $tg(gate) 11.05 15.1
+foreach y [list $tf(hold) $tg(gate)] { via1 4.5 $y }
+m1 4.5 $tf(hold) $tg(gate)
+trunk 15.1 [list $tf(sum) $tg(gate)] ;# sum
+foreach name {dummy_pair_bw dummy_pair_be} { short_dummy $name; gate_track $name $tg(vssa) }
+# The cascode dummies' taps reach into row a's surroundings, so their image is drawn here.
+foreach x {6.7 13.3} {
+    mcon $x $tg(vssa)
+    m1 $x 55.85 [expr {$tg(vssa)+0.15}]
+}
 
 # BETWEEN THE PAIR ROWS: DRAINS AND SOURCES OF BOTH
-sd_track m1b d $tg(b_first)
-m2 $tg(b_first) 7.5 11.695
-foreach name {m2b m1b} { sd_track $name s $tg(b_tail) }
-m2 $tg(b_tail) 9.595 10.405
-sd_track m2b d $tg(b_mirror)
-m2 $tg(b_mirror) 8.305 12.5
-sd_track m2a d $tg(a_mirror)
-m2 $tg(a_mirror) 11.695 12.5
-foreach name {m1a m2a} { sd_track $name s $tg(a_tail) }
-m2 $tg(a_tail) 9.595 10.405
-sd_track m1a d $tg(a_first)
-m2 $tg(a_first) 7.5 8.305
+# Every drain and source leaves its row's surroundings before it meets a track, so that first
+# and mirror change sides in the band between them. The sources of both rows share one met1
+# strip each.
+sd_track m2b d $band(mirror_b)
+sd_track m1b d $band(first)
+sd_track m1a d $band(first)
+sd_track m2a d $band(mirror_a)
+foreach x [concat [strips m1a s] [strips m2a s]] {
+    m1 $x [expr {$rowpb+1.9}] [expr {$rowpa+0.1}]
+    via1 $x $band(tail)
+}
+m2 $band(mirror_b) 9.595 13.9
+m2 $band(tail) 8.305 14.6
+m2 $band(first) 5.8 10.405
+m2 $band(mirror_a) 10.405 13.9
 foreach name {dummy_pair_aw dummy_pair_ae} { short_dummy $name }
 
 # ABOVE PAIR ROW A: PAIR GATES, CASCODE DRAINS AND SOURCES
@@ -466,7 +489,7 @@ foreach name {dummy_pair_aw dummy_pair_ae} { gate_track $name $th(vssa) }
 foreach name {m5 m7} { sd_track $name s $th(tail_mid) }
 m2 $th(tail_mid) 8.9 12.9
 foreach name {m5 m7} { sd_track $name d $th(tail) }
-m2 $th(tail) 8.11 11.89
+m2 $th(tail) 8.11 14.6
 foreach name {dummy_cascode_1w dummy_cascode_1e} { short_dummy $name; sd_tap $name s $th(vssa) }
 
 # ABOVE THE FIRST CASCODE ROW
@@ -531,12 +554,11 @@ trunk 1.7 [list $t45(g) $ta(2) 64.6] ;# fb
 trunk 2.4 [list $t45(h) $ta(4)] ;# fb_mid
 trunk 18.3 [list $t45(g) $ta(2) $th(hold)] ;# hold
 trunk 17.6 [list $t45(h) $ta(4)] ;# hold_mid
-trunk 7.5 [list $t56(c) $t45(f) $k(first) $ta(3) 53.75] ;# first
-trunk 7.5 [list 57.0 $tg(b_first) $tg(a_first)]
-trunk 12.5 [list $t45(f) $k(mirror) $ta(mirror_gate) $ta(3) $tg(b_mirror) $tg(a_mirror)] ;# mirror
+trunk 7.5 [list $t56(c) $t45(f) $k(first) 47.0] ;# first
+trunk 13.9 [list $t45(f) $k(mirror) $ta(mirror_gate) $ta(3) $band(mirror_b) $band(mirror_a)] ;# mirror
 trunk 11.5 [list $t45(e) $k(3)] ;# quiet
 trunk 9.2 [list $t45(vdd) $k(vdd)] ;# vdd
-trunk 10.0 [list $tg(b_tail) $tg(a_tail) $th(tail)] ;# tail
+trunk 14.6 [list $band(tail) $th(tail)] ;# tail
 trunk 9.0 [list $th(tail) $td(tail)]
 trunk 12.9 [list $th(tail_mid) $td(tail_mid) $tc(tail_mid) $tb(tail_mid)] ;# tail_mid
 trunk 10.6 [list $td(replica_mid) $tb(replica_mid)] ;# replica_mid
@@ -545,19 +567,31 @@ mcon 18.65 $rail7
 via1 18.65 $rail7
 
 # LONG LINES IN MET4
-# first crosses the pair's gate tracks in met4. A vssa patch under the crossing once kept it
-# off sum, but it put 0.2 fF of first on vssa to save 0.01 fF on sum.
-via3 7.5 53.75
-m4 7.5 53.75 57.0 0.5
-via3 7.5 57.0
+# first leaves the T row in met4 west of the pair and reaches the band between the pair rows.
+# Over the p-well it runs on a vdd strip in met3, so that its wire capacitance goes to vdd
+# and not to the well, which is vssa.
+via3 7.55 47.0
+m4h 47.0 5.8 7.55 0.5
+m4 5.8 47.0 $band(first)
+stack24 5.8 $band(first)
+set x [lindex [strips m11 d] 0]
+set y [expr {$rowtr+0.85}]
+m1 $x [expr {$rowtr+0.1}] [expr {$rowtr+1.6}]
+via1 $x $y
+stack24 $x $y
+m4h $y 5.8 $x 0.5
+rect m3 3.85 [expr {$k(vdd)-0.2}] 6.3 [expr {$y-0.6}]
+rect m3 3.85 [expr {$y-0.6}] 6.1 [expr {$y+0.6}]
+rect m3 3.85 [expr {$y+0.6}] 6.4 [expr {$band(first)-0.6}]
+via2 5.7 $k(vdd)
 
-# quiet comes down from the replica cascode to the diode M24. A stub of it at x = 8.5 stands
-# for its image over pair row a.
+# quiet comes down from the replica cascode to the diode M24. A stub of it at x = 8.5 is its
+# image over both pair rows, joined above row a's surroundings.
 via3 11.5 $k(3)
 m4 11.5 $k(3) $td(quiet)
 stack24 11.5 $td(quiet)
-m4h 58.0 8.3 11.7
-m4 8.5 57.7 66.3
+m4h 70.5 8.3 11.7
+m4 8.5 55.9 70.8
 
 # BUS BAND AT THE BOTTOM EDGE
 # Lines shared by a row of channels cross the strip and join the neighbour's by abutment.
@@ -646,11 +680,18 @@ m2 21.5 17.9 19.5
 stack24 17.9 21.5
 m4 17.9 21.5 37.3
 m4h 37.3 15.7 18.1
+# vss lines lie between out and the vssa feed, in met2 under the held units and in met4 beside
+# out's trunk.
+m2v 17.6 6.8 21.0
+m2 6.8 17.6 18.65
+via2 18.65 6.8
+m4 17.0 19.8 36.5
+stack24 17.0 $vss6
 m4 15.9 37.3 48.9
 via3 15.9 $ta(vssa)
-trunk 15.9 [list $ta(vssa) $tf(shield1) $tf(shield2) $th(vssa)]
-foreach y [list $ta(vssa) $tf(shield1) $tf(shield2) $th(vssa)] { m2 $y 15.2 15.93 }
-m4 6.0 [expr {$th(vssa)-0.25}] 104.3
+trunk 15.9 [list $ta(vssa) $tf(shield1) $tf(shield2) $tg(vssa) $th(vssa)]
+foreach y [list $ta(vssa) $tf(shield1) $tf(shield2) $tg(vssa) $th(vssa)] { m2 $y 15.2 15.93 }
+m4 6.0 [expr {$th(vssa)-0.25}] [expr {104.3+$rise}]
 foreach y [list $th(vssa) $td(vssa) $tc(vssa) $tb(vssa)] { stack24 6.0 $y }
 stack24 9.5 [bus_y vtail]
 m4 9.5 [bus_y vtail] 34.3
@@ -672,8 +713,16 @@ trunk 1.805 [list 19.8 $t56(c)] ;# pd
 via1 1.805 19.8
 m1 1.805 [bus_y pd] 19.8
 via1 1.805 [bus_y pd]
+# out passes under the bands from az to vtailc in li, which couples far less to met2 than met1
+# does, so that it keeps clear of vssa's band.
+set li_bottom [expr {[lindex $bus(az) 0]-0.2}]
+set li_top [expr {[lindex $bus(vtailc) 1]+0.2}]
 via1 16.005 19.8
-m1 16.005 0.0 19.8
+m1 16.005 0.0 [expr {$li_bottom+0.35}]
+m1 16.005 [expr {$li_top-0.35}] 19.8
+rect li 15.92 $li_bottom 16.09 $li_top
+mcon 16.005 [expr {$li_bottom+0.165}]
+mcon 16.005 [expr {$li_top-0.165}]
 pin_rect out metal1 15.875 0.0 16.135 0.6
 
 # CAPACITOR ARRAY
@@ -683,10 +732,10 @@ pin_rect out metal1 15.875 0.0 16.135 0.6
 # The sum units' bottom-plate contacts face the side edges and the hold units' the middle.
 set cap_w 4.86
 set cap_e 15.14
-set r0 109.0
-set r1 115.54
-set r2 122.08
-set r3 128.62
+set r0 [expr {109.0+$rise}]
+set r1 [expr {$r0+6.54}]
+set r2 [expr {$r0+13.08}]
+set r3 [expr {$r0+19.62}]
 set hold_bar [expr {($r1+$r2)/2.0}]
 proc array_unit {name x y orientation} {
     global cap_cell
@@ -707,10 +756,11 @@ array_unit cramp_b $cap_e $r0 v
 # Chold's bottom plates: one vssa sheet over the middle rows, carried down between the
 # bottom units and over sum's join below the array
 rect m3 0.7 [expr {$r1-2.7}] 19.3 [expr {$r2+2.7}]
-rect m3 9.4 103.6 10.6 [expr {$r1-2.6}]
-rect m3 7.5 103.6 12.0 104.3
-via3 8.0 104.0
-m4h 104.0 5.8 9.0
+set sheet_bottom [expr {103.6+$rise}]
+rect m3 9.4 $sheet_bottom 10.6 [expr {$r1-2.6}]
+rect m3 7.5 $sheet_bottom 12.0 [expr {$sheet_bottom+0.7}]
+via3 8.0 [expr {$sheet_bottom+0.4}]
+m4h [expr {$sheet_bottom+0.4}] 5.8 9.0
 
 # vssa strips between the sum and hold rows' top plates, open only for the hold lane
 rect m4 0.7 [expr {$r2+2.97}] 19.3 [expr {$r2+3.57}]
@@ -727,16 +777,17 @@ rect m4 [expr {$cap_e-2.305}] [expr {$r1+2.2}] [expr {$cap_e+2.305}] [expr {$r2-
 rect m4 7.0 [expr {$hold_bar-0.33}] 13.0 [expr {$hold_bar+0.33}]
 
 # hold lane: down the middle over the vssa strip, then east and down to the pair
-rect m4 9.7 102.7 10.3 $hold_bar
-m4h 103.0 9.7 17.0
-m4 16.7 $tf(hold) 103.3 0.6
+set hold_turn [expr {103.0+$rise}]
+rect m4 9.7 [expr {$hold_turn-0.3}] 10.3 $hold_bar
+m4h $hold_turn 9.7 17.0
+m4 16.7 $tf(hold) [expr {$hold_turn+0.3}] 0.6
 stack24 16.7 $th(hold)
 stack24 16.7 $tf(hold)
 
 # sum: every unit's plate leaves by a met4 stub away from the hold bar, and the rows are
 # joined in met2 above and below the array and down the middle under the vssa strip.
 set sum_top [expr {$r3+5.0}]
-set sum_bottom 104.0
+set sum_bottom [expr {104.0+$rise}]
 foreach x {5.0 15.0} {
     m4 $x [expr {$r3+2.0}] [expr {$sum_top+0.25}] 0.5
     stack24 $x $sum_top
@@ -758,8 +809,11 @@ foreach {x y} [list 1.72 $r3 1.72 $r0 18.28 $r3 18.28 $r0] { via2 $x $y }
 # TOP EDGE: VSSA SHIELDS, RAMP AND VSS BANDS
 # The ramp band carries a row of 1280 strips, so it is 2.2 um of met4 (547 ohm over the row).
 # vssa shields in met4 keep it from sum's join below and the vss band above.
-set top 139.5
-array set top_band {vssa_1 {134.2 134.7} ramp {135.0 137.2} vssa_2 {137.5 138.0} vss {138.3 139.5}}
+set top [expr {139.5+$rise}]
+array set top_band {}
+foreach {name y1 y2} {vssa_1 134.2 134.7 ramp 135.0 137.2 vssa_2 137.5 138.0 vss 138.3 139.5} {
+    set top_band($name) [list [expr {$y1+$rise}] [expr {$y2+$rise}]]
+}
 foreach name {vssa_1 ramp vssa_2} {
     lassign $top_band($name) y1 y2
     pin_rect [lindex [split $name _] 0] metal4 0.0 $y1 20.0 $y2
@@ -772,7 +826,7 @@ proc top_y {name} { global top_band; lassign $top_band($name) y1 y2; expr {($y1+
 # unit. Each layer is used at one edge only, so that the neighbour's lines keep their spacing.
 set west_edge 0.18
 set east_edge 19.83
-set feed_bottom 103.3
+set feed_bottom [expr {103.3+$rise}]
 
 # col enters at the top in met3, spreads in met1 under the upper vssa shield, and reaches
 # cpix_b down the west edge in met2.
@@ -804,10 +858,10 @@ m2v 18.28 $feed_bottom $r0
 
 # vss from the top band down the east edge in met3 to the second stage's line
 via2 19.5 [top_y vss]
-rect m3 19.7 103.2 20.0 [expr {[top_y vss]+0.2}]
-rect m3 18.43 103.2 20.0 103.5
-via3 18.65 103.5
-m4 18.65 $vss6 103.8
+rect m3 19.7 [expr {$feed_bottom-0.1}] 20.0 [expr {[top_y vss]+0.2}]
+rect m3 18.43 [expr {$feed_bottom-0.1}] 20.0 [expr {$feed_bottom+0.2}]
+via3 18.65 [expr {$feed_bottom+0.2}]
+m4 18.65 $vss6 [expr {$feed_bottom+0.5}]
 via3 18.65 $vss6
 
 # vssa shields tied together, to Chold's sheet down the west edge in met4, and to the sink's
@@ -826,7 +880,7 @@ m3 10.0 [top_y vssa_2] [expr {$top-0.2}]
 # faced its west neighbour's hold across the edge. A vssa track in met3 lines each edge beside
 # them, fed from the p-well's vssa track, mirrored about the strip's axis.
 set edge_shield_bottom 36.0
-set edge_shield_top 68.0
+set edge_shield_top 72.5
 foreach {x x_tap} {0.4 $pwell_x1 19.6 $pwell_x2} {
     set x_tap [expr $x_tap]
     m3 $x $edge_shield_bottom $edge_shield_top
@@ -849,7 +903,7 @@ proc via4 {x y} {
     rect m5 [expr {$x-0.71}] [expr {$y-0.71}] [expr {$x+0.71}] [expr {$y+0.71}]
 }
 # vss's tap sits east of its met4 line, clear of the vssa riser at x = 17.9.
-array set grid {vss {25.0 29.0 18.99} vdd {30.8 34.8 3.3} vssa {86.0 90.0 6.0}}
+array set grid {vss {25.0 29.0 18.99} vdd {30.8 34.8 3.3} vssa {90.25 94.25 6.0}}
 foreach name {vss vdd vssa} {
     lassign $grid($name) y1 y2 x_tap
     pin_rect $name metal5 0.0 $y1 20.0 $y2
