@@ -499,3 +499,47 @@ above the small capacitors (the strip grows from 141.9 to 147.9 um). With
 `signoff sim signoff/column.toml noise --corner CORNER` the noise read 0.333, 0.278 and 0.417
 LSB at tt, ss_cold and ff_hot (0.349, 0.291 and 0.440 before), and the conversion bench read
 codes of 400, 400 and 399. The start-up bench read 382.3, 433.5 and 332.0 ns.
+
+Pair rows redrawn as images of each other
+-----------------------------------------
+
+Row b is now row a turned over north to south, and the band that the windows left between them
+holds every crossing. Row b moved up 1.35 um and row a 4.25 um, and everything above with
+row a, so the strip grew from 151.5 to 155.75 um.
+
+- The drains face each other and the sources face the dummies. Each drain leaves its row's
+  surroundings in met1 before it meets a track, and the sources of both rows share one met1
+  strip each, so first and mirror change sides on met2 tracks in the band.
+- Row b's gates leave on split tracks at one height (hold west, sum east), with a vssa track
+  above them as the image of row a's, and cross to their own sides on the old tracks above the
+  T row. The cascode dummies' taps reach into row a's surroundings, so their image is drawn
+  below row b.
+- mirror's trunk moved from x = 12.5 to 13.9 um and tail's riser to 14.6 um, east of the pair.
+
+The floorplan bench then read 0 of the 4 pair halves differing.
+
+first on vssa
+-------------
+
+The first redraw left 1.49 fF of first on vssa. Probe extractions, with first cut into pieces
+that were labelled apart, showed that wire capacitance to the p-well dominates it: about 80 aF
+for every um of wire over the well, in any metal, because Magic's fringe term to the substrate
+hardly depends on the layer. Moving first to a higher metal alone therefore does not help. The
+fixes, in the order tried:
+
+- An n-well band between the pair rows, on vdd through the deep n-well's ring, takes the drain
+  tracks and first's crossing off the well. It splits the p-well in two, and both parts have
+  their own taps. It lies within the pair's surroundings, so it is drawn symmetric about both
+  axes (1.49 to 1.20 fF).
+- With the drains beside the vssa dummies, each drain put about 0.2 fF onto a dummy. Turning the
+  halves over so that the sources face the dummies took first to 0.72 fF, together with a via
+  stack straight onto the T-switch's drain in place of its track across the T row.
+- first leaves the T row in met4 at x = 5.8 um over a vdd strip in met3 up to the band. A wider
+  strip gained only 0.03 fF, since the rest of that line's share reaches the vssa tracks past
+  the strip's edges.
+
+out's share came from its met1 crossing of the vssa band at the bottom edge (0.16 fF of 0.29).
+out now passes under the bands from az to vtailc in li, and vss lines lie between out and the
+vssa feed (met2 at x = 17.6 um under the held units, met4 at 17.0 um beside out's trunk). With
+`signoff sim signoff/column.toml vssa_coupling --corner tt` the total reads 0.908 fF (first
+0.691, out 0.129, held_ref 0.058, amp 0.016, held 0.015).

@@ -10,7 +10,7 @@ placed one instance per device, and the script draws the wells, taps and wiring 
 
 ![Drawn comparator](../doc/comparator.png)
 
-The strip is 20.0 um by 147.9 um (2958 um2), with its origin at the lower left. Strips are
+The strip is 20.0 um by 155.75 um (3115 um2), with its origin at the lower left. Strips are
 placed side by side by translation, the column sink sits on the top edge and the counter under
 the bottom edge.
 
@@ -24,9 +24,9 @@ From the bottom edge up:
 | 6.9 to 30.3 | band-limiting units (west), held units (east), beside the second stage |
 | 31.0 to 41.0 | NMOS of the second stage and the control buffers on the substrate (vss) |
 | 43.0 to 60.3 | PMOS rows in one n-well across the strip (vdd): buffers and second stage, T-switch halves and the first stage's other PMOS, mirror |
-| 59.2 to 114.4 | deep n-well with the first stage's p-well (vssa): T-switch NMOS, input pair, tail cascodes, tail sources |
-| 116.4 to 142.5 | capacitor array |
-| 143.7 to 147.9 | col line, vssa shields, ramp and vss bands |
+| 59.2 to 118.7 | deep n-well with the first stage's p-well (vssa): T-switch NMOS, input pair, tail cascodes, tail sources |
+| 120.7 to 146.8 | capacitor array |
+| 147.9 to 155.75 | col line, vssa shields, ramp and vss bands |
 
 The deep n-well runs from x = 3.2 to 16.8 um, so it keeps the 6.3 um deep n-well spacing to
 the neighbour's. Its n-well ring is closed by the PMOS rows' n-well below and by 1.43 um
@@ -53,7 +53,12 @@ strip's axis (x = 10 um).
 | tail 1, 2 | M6, M8 beside a dummy, M10, M26 beside a dummy | p-well, vssa |
 
 - The input pair is cross-coupled in two rows, so the halves of M1 (m1a, m1b) and of M2 (m2a,
-  m2b) share one centroid in both axes. The four halves are one generator cell, and so are the
+  m2b) share one centroid in both axes. Row b is the image of row a about the line between
+  them, and everything within 2 um of the four gates is symmetric about both axes. The drains
+  face each other and the sources face the dummies.
+- An n-well band on vdd lies between the pair rows and splits the p-well in two. first and
+  mirror change sides on met2 tracks over it, and sum and hold from row b cross on the tracks
+  above the T row. The four halves are one generator cell, and so are the
   four mirror halves (m3a, m3b, m4a, m4b).
 - Halves and fingers are parallel copies of the schematic's devices, and LVS merges them.
 - Met1 runs vertically from the devices, met2 horizontally in the channels between rows, and
@@ -66,7 +71,10 @@ strip's axis (x = 10 um).
 - az_buffered reaches both T-switches by mirrored trunks at x = 3.1 and 16.9 um, outside the
   deep n-well's p-well. fb_mid (hold_mid) lies between each trunk and fb (hold), and a vssa
   track separates the switches' gate track from the pair's gate tracks.
-- first crosses the pair's gate tracks in met4, with no patch under it. The held capacitors' top
+- first leaves the T row in met4 at x = 5.8 um, over a vdd strip in met3, and reaches the band
+  between the pair rows. mirror's trunk is at x = 13.9 um and tail's riser at 14.6 um.
+- out passes under the bus lines from az to vtailc in li, and vss lines in met2 and met4 lie
+  between out and the vssa feed. The held capacitors' top
   plates reach the second stage's held trunk in met4 over 17 um.
 
 ## Capacitor array
@@ -133,17 +141,16 @@ Couplings in the extraction (`signoff extract signoff/comparator.toml`), in fF:
 
 | From | sum | fb | hold | vssa |
 |---|---|---|---|---|
-| az_buffered | 0.050 | 0.393 | 0.458 | |
-| ramp | 5.663 | | 0.012 | |
-| col | 5.590 | | | |
-| first | 0.449 | 0.108 | 0.072 | 1.680 |
+| az_buffered | 0.050 | 0.366 | 0.455 | |
+| ramp | 5.669 | | 0.015 | |
+| col | 5.642 | | | |
+| first | 0.570 | 0.041 | 0.039 | 0.691 |
 
-sum and hold couple 0.53 fF to each other. Neither col nor ramp couples onto first or the held
-gate. first carries 48 fF of wiring, 29 fF of it to vdd beside and under its band-limiting
-units. The vssa_coupling bench reads 2.13 fF onto vssa from first, amp, out and the second
-stage's held, held_mid, held_ref and tie (first 1.680, out 0.290, held 0.060, held_ref 0.046,
-amp 0.044, held_mid 0.004, tie 0), against a 1 fF row that is still open (see the design
-failures).
+sum and hold couple 0.37 fF to each other. Neither col nor ramp couples onto first or the held
+gate. first carries 50 fF of wiring, 32 fF of it to vdd. The vssa_coupling bench reads 0.908 fF
+onto vssa from first, amp, out and the second stage's held, held_mid, held_ref and tie (first
+0.691, out 0.129, held_ref 0.058, amp 0.016, held 0.015, held_mid and tie 0), within its 1 fF
+row. The floorplan bench reads 0 of the 4 pair halves differing in their surroundings.
 
 The column benches were run with `signoff sim signoff/column.toml BENCH --corner CORNER`. The
 comparator and the sink are extracted, and the other blocks are schematics.
@@ -157,6 +164,12 @@ comparator and the sink are extracted, and the other blocks are schematics.
 | noise | noise_lsb (at most 0.6) | 0.333 | 0.278 | 0.417 |
 | stability | phase_margin_deg (at least 60) | 95.1 | | |
 | vssa_coupling | vssa_coupling_ff (at most 1) | 2.13 | | |
+
+On the drawing with the pair rows as images of each other (155.75 um tall), the same benches
+read codes of 401, 401 and 399 at tt, ss_cold and ff_hot, noise of 0.419 LSB at ff_hot,
+release_step 0.546 mV and ramp_hold 0.032 mV at tt, a phase margin of 95.3 degrees at tt and
+vssa_coupling 0.908 fF. `signoff sim signoff/comparator.toml startup --corner tt` read 393.7 ns
+and `signoff sim signoff/column_tile.toml crosstalk --corner tt` 0.032 LSB.
 
 The ramp's rise between the two trips is read from the conversion bench's waveforms. Before the
 trim and the wider stub the strip read codes of 401 at tt and ss_cold and noise of 0.356, 0.297
