@@ -8,6 +8,7 @@ import numpy as np
 from column_measure import MeasureError, average, row_times, value_at
 from column_run import ROOT, Corner, main, report, set_step, simulate
 from conversion import CYCLE, HOLD_END, LIGHT, START, STIMULUS
+from floorplan import FloorplanError, bands
 
 STEPS_MV = (100.0, 500.0, 900.0)
 # The first search starts from the conversion bench's 16 fC for 400 mV, and each later one from
@@ -21,22 +22,21 @@ TRIP_MARGIN_CODES = 250  # the reset trip comes about 88 codes in, at every step
 SEARCH_STOP = HOLD_END + 100e-9
 
 # GRID
-# Every net's bands over one 20 um strip, in parallel, from the drawn widths and the kit's sheet
-# resistances. The metal-5 grid is taken at about 4 um a net, as it is being drawn.
-SHEET_OHMS = {"met2": 0.125, "met5": 0.029}
-STRIP_UM = 20.0
-DRAWN_BANDS = {
-    "vdd": [("met2", 0.8), ("met5", 4.0)],
-    "vss": [("met2", 1.2), ("met2", 1.2), ("met5", 4.0)],
-    "vssa": [("met2", 0.8), ("met2", 0.4), ("met2", 0.4), ("met5", 4.0)],
-}
+# Each net's resistance over one 20 um strip comes from its drawn bands in the GDS, all its
+# full-width shapes in parallel, at the kit's sheet resistances.
+GRID_NETS = ("vdd", "vss", "vssa")
 
 
-def strip_ohms(bands):
-    return 1.0 / sum(width / (SHEET_OHMS[layer] * STRIP_UM) for layer, width in bands)
+def strip_ohms():
+    try:
+        found = bands()
+    except FloorplanError as error:
+        raise MeasureError(f"the grid's bands can't be read: {error}") from None
+    missing = [net for net in GRID_NETS if net not in found]
+    if missing:
+        raise MeasureError(f"no drawn band for {', '.join(missing)}")
+    return {net: found[net].strip_ohm for net in GRID_NETS}
 
-
-STRIP_OHMS = {net: strip_ohms(bands) for net, bands in DRAWN_BANDS.items()}
 
 ROW_COLUMNS = 1280
 PAD_PITCH = 128  # strips between pads
@@ -106,7 +106,7 @@ def other_pads_columns(columns, row=ROW_COLUMNS):
 
 
 def section_ohms(net, sections=SECTIONS, pitch=PAD_PITCH, resistances=None):
-    return (resistances or STRIP_OHMS)[net] * pitch / sections
+    return (resistances or strip_ohms())[net] * pitch / sections
 
 
 # DECK
@@ -191,6 +191,7 @@ def split_supplies(supplies, ports):
 
 
 def grid_cards(vdd, resistances=None, sections=SECTIONS, pitch=PAD_PITCH):
+    resistances = resistances or strip_ohms()
     columns = node_columns(sections, pitch)
     other = other_pads_columns(columns)
     lines = []

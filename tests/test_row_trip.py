@@ -1,8 +1,10 @@
 import re
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
 
+import row_trip
 from column_measure import MeasureError
 from row_trip import (ROW_COLUMNS, analog_code_mv, counter_gains, grid_cards, grid_figures,
                       largest_difference, mirror_gains, node_columns, other_pads_columns,
@@ -29,10 +31,17 @@ rout out comp 100
 
 # BANDS AND LADDER
 
-def test_strip_resistance_from_the_drawn_width():
-    assert strip_ohms([("met2", 0.6)]) == pytest.approx(0.125 * 20 / 0.6)
-    assert strip_ohms([("met2", 1.2), ("met2", 1.2)]) == pytest.approx(strip_ohms([("met2", 2.4)]))
-    assert strip_ohms([("met5", 4.0)]) == pytest.approx(0.145)
+def test_strip_resistance_is_the_drawn_bands(monkeypatch):
+    drawn = {net: SimpleNamespace(strip_ohm=ohms) for net, ohms in
+             (("vdd", 0.14), ("vss", 0.12), ("vssa", 0.13), ("ramp", 0.43))}
+    monkeypatch.setattr(row_trip, "bands", lambda: drawn)
+    assert strip_ohms() == {"vdd": 0.14, "vss": 0.12, "vssa": 0.13}
+
+
+def test_a_ground_with_no_drawn_band_fails(monkeypatch):
+    monkeypatch.setattr(row_trip, "bands", lambda: {"vdd": SimpleNamespace(strip_ohm=0.14)})
+    with pytest.raises(MeasureError, match="no drawn band for vss, vssa"):
+        strip_ohms()
 
 
 def test_nodes_share_the_strips_between_two_pads():
