@@ -309,16 +309,23 @@ resistance comes from Magic's sheet resistances (met1 and met2 0.125 ohm/sq, met
 0.047, met5 0.029, li 12.8), because the extraction is capacitance only. Row benches import the
 same reading (`from floorplan import bands`) to build their line models.
 
-`signoff sim signoff/column.toml floorplan --corner tt` reads, as drawn:
+`signoff sim signoff/column.toml floorplan --corner tt` reads, on the strip with the met4 ramp
+band and the met5 grid:
 
-| Net | Shapes (um of met2) | Per strip (ohm) | Over the row (ohm) |
+| Net | Full-width shapes | Per strip (ohm) | Over the row (ohm) |
 |---|---|---|---|
-| ramp | 0.6 | 4.17 | 5333 |
-| vss | 0.8 and 1.2 (comparator), 1.2 (sink) | 0.78 | 1000 |
-| vssa | 0.8, 0.4 and 0.4 | 1.56 | 2000 |
-| vdd | 0.8 | 3.13 | 4000 |
-| az, pd, vtail, vtailc | 0.4 each | 6.25 | 8000 |
-| vbias, vcasc | 0.6 each (sink) | 4.17 | 5333 |
+| ramp | met4 2.2 um | 0.427 | 547 |
+| vdd | met2 0.8 um, met5 4 um | 0.139 | 177 |
+| vss | met2 0.8 and 1.2 um (comparator), met2 1.2 um (sink), met5 4 um | 0.122 | 157 |
+| vssa | met2 0.8 um, met4 0.5 and 0.5 um, met5 4 um, met2 0.3 um (sink) | 0.119 | 152 |
+| az, pd, vtail, vtailc | met2 0.4 um each | 6.25 | 8000 |
+| vbias, vcasc | met2 0.6 um each (sink) | 4.17 | 5333 |
 
-The ramp_band row asks for 600 ohm or less over the row, which needs at least 2.01 um of met4
-or 1.24 um of met5.
+The ramp_band row (at most 600 ohm) is met. The met5 straps of vss and vdd cross the second
+stage and the vssa strap the first stage's tail rows, each tapped onto its own met4 line in
+every strip, and none crosses the capacitor array.
+
+The column sink's sources return on vssa through a met2 track above its bottom band and a met3
+riser at x = 10 um that meets the comparator's vssa stub, while its taps hold the substrate
+(the devices' bodies) on the vss band. The row bench (`row_trip`) builds its grid ladder from
+these per-strip figures.
