@@ -97,6 +97,35 @@ full-scale step, run outside CI on earlier commits, are recorded in `doc/crossin
 
 ![Drawn comparator](doc/comparator.png)
 
+## The strip in a row of 1280
+
+A sensor row abuts 1280 strips, so the strip is judged as a row as well. Side-edge vssa tracks
+keep a strip's fb and hold from its neighbours; the ramp band is 2.2 um of met4 between vssa
+shields (547 ohm over the row); vdd, vss and vssa each cross the strip as a 4 um met5 strap
+tapped in every strip; every reference of the comparator's input (the pixel, the sink's
+sources, Chold, the shields and the bias generator's diodes) is on vssa, and what switches at
+the trip or the count returns on vss. The row bench assumes pads every 128 strips, each with
+2 nH and 0.1 ohm of bond wire and 200 pF of on-chip decoupling from each ground to vdd, and
+returns the rest of the row's currents, the counters' among them, into the grid.
+
+The figures below are from single-bench runs (`signoff sim signoff/column.toml BENCH --corner
+CORNER`, and `signoff/column_tile.toml` for the tile) on the drawing of commit 7307ef8,
+not from one whole `signoff run`; the whole run of every configuration on this
+drawing has not been made yet.
+
+| Row (own) | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| tile_crosstalk | at most 0.25 LSB | 0.032 | | |
+| vssa_coupling | at most 1 fF | 0.908 | | |
+| ramp_band | at most 600 ohm | 547 | | |
+| pair_surroundings, cpix_cramp_surroundings, missing_dummies | 0 | 0, 0, 0 | | |
+| row_trip (open) | at most 0.25 LSB | 7.50 | | |
+| noise | at most 0.6 LSB | | | 0.419 |
+| code400 | 397 to 403 | 401 | 401 | 399 |
+
+row_trip is open in `signoff/pending`: the counters' current, taken from the flow's power
+report of the whole column logic, bounces vdd and vss by about 60 mV at a column between pads.
+
 ## Use
 
 The project needs the machine's tools on the PATH: `ngspice`, `xschem`, `iverilog`, `magic`,
