@@ -110,12 +110,12 @@ returns the rest of the row's currents, the counters' among them, into the grid.
 
 The figures below are from single-bench runs (`signoff sim signoff/column.toml BENCH --corner
 CORNER`, and `signoff/column_tile.toml` for the tile) on the drawing of commit 7307ef8,
-not from one whole `signoff run`; the whole run of every configuration on this
-drawing has not been made yet.
+not from one whole `signoff run` of the column. The whole runs of signoff/comparator.toml,
+signoff/column_source.toml and signoff/column_tile.toml on this drawing ended SIGNOFF PASS.
 
 | Row (own) | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| tile_crosstalk | at most 0.25 LSB | 0.032 | | |
+| tile_crosstalk | at most 0.25 LSB | 0.032 | 0.030 | 0.030 |
 | vssa_coupling | at most 1 fF | 0.908 | | |
 | ramp_band | at most 600 ohm | 547 | | |
 | pair_surroundings, cpix_cramp_surroundings, missing_dummies | 0 | 0, 0, 0 | | |
