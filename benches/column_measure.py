@@ -180,6 +180,19 @@ def balance_time(waves, times):
     return crossing(time, difference, stored, "rise", times["reset_count"], times["hold"])
 
 
+def analog_code_mv(waves, times, ground=None):
+    """The ramp's rise from the start of each count to its trip, signal less reset, in mV.
+
+    ground is the vector that the ramp returns to, where that is not the ideal 0 V.
+    """
+    time = waves["time"]
+    ramp = waves["v(ramp)"] - (waves[ground] if ground else 0.0)
+    reset_rise = value_at(time, ramp, times["reset_trip"]) - value_at(time, ramp, times["reset_count"])
+    signal_rise = (value_at(time, ramp, times["signal_trip"])
+                   - value_at(time, ramp, times["signal_count"]))
+    return 1e3 * (signal_rise - reset_rise)
+
+
 def offsets_mv(waves, times, ratio):
     """Offset figures of a zero-light read, in mV.
 
@@ -192,9 +205,7 @@ def offsets_mv(waves, times, ratio):
         raise MeasureError(f"coupling ratio {ratio:g} is not positive")
     time, ramp, col = waves["time"], waves["v(ramp)"], waves["v(col)"]
     armed = value_at(time, ramp, times["reset_count"])
-    reset_rise = value_at(time, ramp, times["reset_trip"]) - armed
-    signal_rise = value_at(time, ramp, times["signal_trip"]) - value_at(time, ramp, times["signal_count"])
-    offset = (signal_rise - reset_rise) / ratio
+    offset = 1e-3 * analog_code_mv(waves, times) / ratio
     column_change = value_at(time, col, times["reset_trip"]) - value_at(time, col, times["signal_trip"])
     raw = value_at(time, ramp, balance_time(waves, times)) - armed - ARM_STEP_V
     return {"offset": 1e3 * offset, "column_change": 1e3 * column_change,

@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from column_measure import MeasureError, average, row_times, value_at
+from column_measure import MeasureError, analog_code_mv, average, row_times
 from column_run import ROOT, Corner, main, report, set_step, simulate
 from conversion import CYCLE, HOLD_END, LIGHT, START, STIMULUS
 from floorplan import FloorplanError, bands
@@ -244,19 +244,6 @@ def write_split_supplies(corner):
 
 
 # FIGURES
-
-def analog_code_mv(waves, times, ground=None):
-    """The ramp's rise from the start of each count to its trip, signal less reset, in mV.
-
-    ground is the vector that the ramp returns to, where that is not the ideal 0 V.
-    """
-    time = waves["time"]
-    ramp = waves["v(ramp)"] - (waves[ground] if ground else 0.0)
-    reset_rise = value_at(time, ramp, times["reset_trip"]) - value_at(time, ramp, times["reset_count"])
-    signal_rise = (value_at(time, ramp, times["signal_trip"])
-                   - value_at(time, ramp, times["signal_count"]))
-    return 1e3 * (signal_rise - reset_rise)
-
 
 def largest_difference(differences):
     if not differences:

@@ -5,8 +5,8 @@ import numpy as np
 import pytest
 
 import row_trip
-from column_measure import MeasureError
-from row_trip import (ROW_COLUMNS, analog_code_mv, counter_gains, grid_cards, grid_figures,
+from column_measure import MeasureError, analog_code_mv
+from row_trip import (ROW_COLUMNS, counter_gains, grid_cards, grid_figures,
                       largest_difference, mirror_gains, node_columns, other_pads_columns,
                       ramp_on_pad, section_ohms, split_supplies, strip_ohms, subckt_ports)
 
