@@ -562,3 +562,20 @@ out now passes under the bands from az to vtailc in li, and vss lines lie betwee
 vssa feed (met2 at x = 17.6 um under the held units, met4 at 17.0 um beside out's trunk). With
 `signoff sim signoff/column.toml vssa_coupling --corner tt` the total reads 0.908 fF (first
 0.691, out 0.129, held_ref 0.058, amp 0.016, held 0.015).
+
+Ramp band's shields too close to the array
+------------------------------------------
+
+The first drawing of the met4 ramp band put its lower vssa shield 0.9 um above the top row's
+plates. The via stack that ties it to Chold's sheet then sat within the MIM spacing of the
+plates (capm.11, capm.2b_a), and the shields' via3 pads reached 0.25 um from the ramp band
+(met4.2). The shields are now 0.5 um wide with their vias inside them, and the lower one
+starts 1.5 um above the plates.
+
+vss strap's tap on the vssa riser
+---------------------------------
+
+The met5 vss strap was first tapped onto the vss met4 line at x = 18.65 um with a via4 pad
+1.18 um wide. Once vssa came up the east side in met4 at x = 17.9 um, that pad overlapped it,
+and LVS reported vss and vssa shorted. The tap now sits east of the vss line at x = 18.99 um,
+0.3 um clear of the riser.
