@@ -366,3 +366,9 @@ paper, and each row's fix landed with the strip of the column pitch.
        shields, and the bias generator's diodes and their copies. The second stage, the output
        inverter and the logic return on vss, and the sink's bodies sit on the substrate (vss).
      - row_trip (a 100, 500 and 900 mV column in a dark row)
+   * - 57
+     - Fast NMOS, slow PMOS, 125 C: the sum-side T-switch leaks onto sum between the trips and
+       a conversion reads low.
+     - medium
+     - Stated in the README; the specification names no skewed corner.
+     - no bench

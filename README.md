@@ -26,8 +26,10 @@ The column line and the ramp couple through two matched 100 fF MIM capacitors on
 node, and a 200 fF MIM capacitor holds the other input at its autozero level, so the comparator
 always trips at that one operating point whatever the signal. Cpix, Cramp and Chold, the
 band-limiting capacitor (four units) and the held capacitor are built of equal 50 fF units, and Cpix, Cramp and Chold share one centroid. The autozero switches are
-T-switches whose middle nodes sit at replicas of the levels they guard, so nothing leaks onto sum,
-hold or the second stage's held gate between the two trips, even at 125 C.
+T-switches whose middle nodes sit at replicas of the levels they guard, so little leaks onto sum,
+hold or the second stage's held gate between the two trips at the typical corner, with slow
+devices from -40 to 125 C and with fast devices at 125 C. With fast NMOS and slow PMOS devices
+at 125 C the sum-side switch leaks and a conversion reads low, outside code400's tolerance.
 
 The per-column blocks are drawn in one strip of the 20 um channel pitch, twice a 10 um pixel's,
 so that a row of channels abuts side by side: the column sink at the array edge, where col
@@ -40,13 +42,19 @@ through DRC and LVS as its own cell.
 
 ## Results
 
-Figures from the whole `signoff run` of each configuration in `signoff/` (column, comparator,
-column_source and column_tile) on commit 0ff9b3d, 2026-12-23 (their spec/table.md and
-spec/values.csv). All four ended SIGNOFF PASS, and `signoff/pending` is empty. The commits after
-it change documents, CI's package list, how the layout scripts share their wire procedures
-(the GDS is unchanged shape for shape) and how the bias generator's schematic is drawn (its
-netlist is unchanged device for device) and two benches' shared surroundings, and `.ci/run` in a
-clean clone of commit 49c12eb (12 min 40 s on 8 cores) gave the same figures in every configuration. The comparator and the column sink are simulated
+The table is of the drawing at commit 49c12eb, not of the current circuit. Its figures come from
+the whole `signoff run` of each configuration in `signoff/` (column, comparator, column_source
+and column_tile) on commit 0ff9b3d, 2026-12-23 (their spec/table.md and spec/values.csv), where
+all four ended SIGNOFF PASS. The commits from 0ff9b3d to 49c12eb change documents, CI's package
+list, how the layout scripts share their wire procedures (the GDS is unchanged shape for shape),
+how the bias generator's schematic is drawn (its netlist is unchanged device for device) and two
+benches' shared surroundings, and `.ci/run` in a clean clone of commit 49c12eb (12 min 40 s on 8
+cores) gave the same figures in every configuration. Since 49c12eb the circuit has changed: the
+band limit on first is four 50 fF units in place of two and the trim, vssa tracks line the
+strip's side edges, the input pair rows and the capacitor array are redrawn, the ramp band is
+met4 between shields, met5 straps cross the strip, and the pixel's and the sink's references are
+on vssa. The figures rerun on the current drawing are in "The strip in a row of 1280" below, and
+`signoff/pending` holds row_trip. The comparator and the column sink are simulated
 from their drawn and extracted layouts (Magic, capacitance only); the row driver, pixel and bias
 generator from their schematics, which is why signoff labels the column's rows "on the
 schematic". The datasheet, `doc/datasheet.rst`, gives the breakdowns.
@@ -86,14 +94,15 @@ schematic". The datasheet, `doc/datasheet.rst`, gives the breakdowns.
 logic through d_cosim; "comparator" and "sink" a drawn block alone, extracted; "tile" three
 abutted strips, extracted; "model" the numpy model with parameters from its block benches at the
 same corner; "GDS" the floorplan bench's reading of the drawn blocks; "RTL" the logic in Icarus;
-"flow" the stock OpenROAD flow's own reports. The drawn blocks pass both DRC decks, LVS and the
-LEF check, the tile both DRC decks and LVS, and every planted fault is caught: the bias
-generator's swapped power-down cut, Cpix drawn as a varactor, the deep n-well left out, a sink
-cascode's gate left off its band, a bus band cut between two strips, the counter's LSB from the
+"flow" the stock OpenROAD flow's own reports. In those runs the drawn blocks passed both DRC
+decks, LVS and the LEF check, the tile both DRC decks and LVS, and every planted fault was
+caught: the bias generator's swapped power-down cut, Cpix drawn as a varactor, the deep n-well
+left out, a sink cascode's gate left off its band, a bus band cut between two strips, the counter's LSB from the
 half-rate bit, and the model's halved ratio, swapped count order and missing parameter file.
-The comparator's strip is 20.0 um by 147.9 um (2958 um2), the sink's 20.0 um by 17.4 um
-(348 um2), and the logic is 3659 um2 of sky130hd cells. The crossing corners and a 0.9 V
-full-scale step, run outside CI on earlier commits, are recorded in `doc/crossings.rst`.
+On that drawing the comparator's strip was 20.0 um by 141.9 um (2838 um2); on the current one it
+is 20.0 um by 155.75 um (3115 um2, the size in its layout script's LEF). The sink's is 20.0 um by
+17.4 um (348 um2) on both, and the logic is 3659 um2 of sky130hd cells. The crossing corners
+and a 0.9 V full-scale step, run outside CI on earlier commits, are recorded in `doc/crossings.rst`.
 
 ![Drawn comparator](doc/comparator.png)
 
