@@ -139,14 +139,12 @@ pending list. The commits from 0ff9b3d to 49c12eb change documents, CI's package
 layout scripts share their wire procedures (the GDS is unchanged shape for shape), how the bias
 generator's schematic is drawn (its netlist is unchanged device for device) and two benches'
 shared surroundings, and ``.ci/run`` in a clean clone of commit 49c12eb gave the same figures in
-every configuration. Since 49c12eb the circuit has changed: the band limit on first is four
-50 fF units in place of two and the trim, vssa tracks line the strip's side edges, the input pair
-rows and the capacitor array are redrawn, the ramp band is met4 between shields, met5 straps
-cross the strip, and the pixel's and the sink's references are on vssa. The figures rerun on the
-current drawing are in the README's section "The strip in a row of 1280", and the pending list
-now holds row_trip. The source column says where each figure comes from: the whole column on
-transistors and the logic through d_cosim, with the comparator and the column sink drawn and extracted (Magic, capacitance only) and the
-row driver, pixel and bias generator on their schematics; a drawn block alone, extracted; the
+every configuration. Since 49c12eb the comparator has been redrawn and the input's references
+moved to vssa; the README's section "The strip in a row of 1280" describes both and gives the
+figures rerun on the current drawing, and the pending list now holds row_trip. The source column
+says where each figure comes from: the whole column on transistors and the logic through
+d_cosim, with the comparator and the column sink drawn and extracted (Magic, capacitance only)
+and the row driver, pixel and bias generator on their schematics; a drawn block alone, extracted; the
 numpy model with parameters from block benches on the same netlists; the GDS; the RTL in
 Icarus; or the OpenROAD flow's own reports. signoff labels the column's rows "on the
 schematic", because three of its five blocks are not drawn yet.
@@ -355,8 +353,8 @@ The per-column blocks are drawn in strips of the 20 um channel pitch, which abut
 along the row. The column sink sits at the array edge and the comparator below it. Sizes are
 read from the GDS by the floorplan bench, areas from LVS, in the run of the drawing at commit
 49c12eb that the Results give. On the current drawing the comparator is 20.0 um by 155.75 um
-(3115 um2), so the strip is 173.15 um tall and the tile of three strips 10389 um2, as the
-layout scripts print them and the comparator's LEF gives its size.
+(3115 um2, its LEF), so the strip is 173.15 um tall and the tile of three strips 10389 um2 (the
+tile's layout script).
 
 .. list-table::
    :header-rows: 1

@@ -49,13 +49,10 @@ all four ended SIGNOFF PASS. The commits from 0ff9b3d to 49c12eb change document
 list, how the layout scripts share their wire procedures (the GDS is unchanged shape for shape),
 how the bias generator's schematic is drawn (its netlist is unchanged device for device) and two
 benches' shared surroundings, and `.ci/run` in a clean clone of commit 49c12eb (12 min 40 s on 8
-cores) gave the same figures in every configuration. Since 49c12eb the circuit has changed: the
-band limit on first is four 50 fF units in place of two and the trim, vssa tracks line the
-strip's side edges, the input pair rows and the capacitor array are redrawn, the ramp band is
-met4 between shields, met5 straps cross the strip, and the pixel's and the sink's references are
-on vssa. The figures rerun on the current drawing are in "The strip in a row of 1280" below, and
-`signoff/pending` holds row_trip. The comparator and the column sink are simulated
-from their drawn and extracted layouts (Magic, capacitance only); the row driver, pixel and bias
+cores) gave the same figures in every configuration. Since 49c12eb the comparator has been
+redrawn and the input's references moved to vssa; "The strip in a row of 1280" below describes
+both and gives the figures rerun on the current drawing, and `signoff/pending` holds row_trip.
+The comparator and the column sink are simulated from their drawn and extracted layouts (Magic, capacitance only); the row driver, pixel and bias
 generator from their schematics, which is why signoff labels the column's rows "on the
 schematic". The datasheet, `doc/datasheet.rst`, gives the breakdowns.
 
@@ -97,8 +94,8 @@ same corner; "GDS" the floorplan bench's reading of the drawn blocks; "RTL" the 
 "flow" the stock OpenROAD flow's own reports. In those runs the drawn blocks passed both DRC
 decks, LVS and the LEF check, the tile both DRC decks and LVS, and every planted fault was
 caught: the bias generator's swapped power-down cut, Cpix drawn as a varactor, the deep n-well
-left out, a sink cascode's gate left off its band, a bus band cut between two strips, the counter's LSB from the
-half-rate bit, and the model's halved ratio, swapped count order and missing parameter file.
+left out, a sink cascode's gate left off its band, a bus band cut between two strips, the
+counter's LSB from the half-rate bit, and the model's halved ratio, swapped count order and missing parameter file.
 On that drawing the comparator's strip was 20.0 um by 141.9 um (2838 um2); on the current one it
 is 20.0 um by 155.75 um (3115 um2, the size in its layout script's LEF). The sink's is 20.0 um by
 17.4 um (348 um2) on both, and the logic is 3659 um2 of sky130hd cells. The crossing corners
